@@ -1,0 +1,266 @@
+* latch: quantizer decision at +/-1 mV after a large opposite input
+* ------------------------------------------------------------------------------
+* latch.sp  quantizer decision time and clock phase timing
+* ------------------------------------------------------------------------------
+
+.param vsup = {vdd}
+.param per  = 549.45n
+.param t0   = 1.1u
+
+* ------------------------------------------------------------------------------
+* Supplies, 1 us ramp
+* ------------------------------------------------------------------------------
+VDD   vdd   0     PWL(0 0 1u {vsup})
+VMC   vdd   vddc  0
+VMQ   vdd   vddq  0
+
+* ------------------------------------------------------------------------------
+* Clock through 100 ohm, 2 ns edges
+* ------------------------------------------------------------------------------
+VCK   cksrc 0     PULSE(0 {vsup} {t0} 2n 2n {per/2-2n} {per})
+RCK   cksrc clk   100
+
+XCG   vddc 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clkgen
+
+* phase nets, gate and wire load
+CPH1   ph1   0 0.5p
+CPH1B  ph1b  0 0.5p
+CPH2   ph2   0 0.5p
+CPH2B  ph2b  0 0.5p
+CPH1E  ph1e  0 0.3p
+CPH1EB ph1eb 0 0.3p
+CPH2E  ph2e  0 0.3p
+CPH2EB ph2eb 0 0.3p
+
+* ------------------------------------------------------------------------------
+* Input: -200 mV, +1 mV, +200 mV, -1 mV, one clock each
+* ------------------------------------------------------------------------------
+.param t1 = {t0+per}
+.param t2 = {t0+2*per}
+.param t3 = {t0+3*per}
+VSP   sp    0     PWL(0 0.5 {t1} 0.5 {t1+1n} 0.6005 {t2} 0.6005 {t2+1n} 0.7
++                     {t3} 0.7 {t3+1n} 0.5995)
+VSN   sn    0     PWL(0 0.7 {t1} 0.7 {t1+1n} 0.5995 {t2} 0.5995 {t2+1n} 0.5
++                     {t3} 0.5 {t3+1n} 0.6005)
+RSP   sp    inp   1k
+RSN   sn    inn   1k
+
+* bias sink: 10 uA with 1 Mohm across, ramped with the supply
+IBI   ibias 0     PWL(0 0 1u 10u)
+RBI   ibias 0     1meg
+
+XQ    vddq 0 inp inn ph1 ph2 ibias d db dp dpb dn dnb quant
+
+* output loads
+CD    d     0 10f
+CDB   db    0 10f
+CDP   dp    0 50f
+CDPB  dpb   0 50f
+CDN   dn    0 50f
+CDNB  dnb   0 50f
+
+.control
+set noaskquit
+save v(vdd) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(d) v(dp) v(dpb) v(dn) v(dnb) v(inp) v(inn) i(vmc) i(vmq)
+tran 1n 3.3u
+
+* every measure is preset, so a failed one leaves a failing value
+let per = 549.45e-9
+let t1  = 1.1e-6 + per
+let t2  = 1.1e-6 + 2*per
+let t3  = 1.1e-6 + 3*per
+
+let vsup = 0
+meas tran vsup find v(vdd) at=1.05u
+let vh = vsup/2
+
+* ------------------------------------------------------------------------------
+* Decisions
+* ------------------------------------------------------------------------------
+
+* +1 mV after -200 mV, D must rise
+let ts = t1 + per/4
+let te = t1 + 0.95*per
+let plus_before = 10
+let plus_after  = -1
+let plus_strobe = -1
+let plus_edge   = -1
+meas tran plus_before find v(d) at=$&ts
+meas tran plus_after  find v(d) at=$&te
+meas tran plus_strobe when v(ph2)=$&vh rise=1 td=$&ts
+meas tran plus_edge   when v(d)=$&vh   rise=1 td=$&ts
+
+* -1 mV after +200 mV, D must fall
+let ts = t3 + per/4
+let te = t3 + 0.95*per
+let minus_before = -1
+let minus_after  = 10
+let minus_strobe = -1
+let minus_edge   = -1
+meas tran minus_before find v(d) at=$&ts
+meas tran minus_after  find v(d) at=$&te
+meas tran minus_strobe when v(ph2)=$&vh rise=1 td=$&ts
+meas tran minus_edge   when v(d)=$&vh   fall=1 td=$&ts
+
+* a wrong or missing decision prints 1000 ns
+let plus_ns  = 1000
+let minus_ns = 1000
+if (vh > 0.5) & (plus_strobe > 0) & (plus_edge > plus_strobe) & (plus_before < vh) & (plus_after > vh)
+  let plus_ns = (plus_edge - plus_strobe)*1e9
+end
+if (vh > 0.5) & (minus_strobe > 0) & (minus_edge > minus_strobe) & (minus_before > vh) & (minus_after < vh)
+  let minus_ns = (minus_edge - minus_strobe)*1e9
+end
+let decision = plus_ns
+if minus_ns > plus_ns
+  let decision = minus_ns
+end
+echo "decision_plus_ns = $&plus_ns"
+echo "decision_minus_ns = $&minus_ns"
+echo "decision_ns = $&decision"
+
+* ------------------------------------------------------------------------------
+* Phase timing over clock 2
+* ------------------------------------------------------------------------------
+let ta = t2
+let tb = t2 + 0.75*per
+let ph1_fall = -1
+let ph1_rise = -1
+let ph2_fall = -1
+let ph2_rise = -1
+let ph1b_fall = -1
+let ph1b_rise = -1
+let ph2b_fall = -1
+let ph2b_rise = -1
+let ph1e_fall = -1
+let ph1e_rise = -1
+let ph2e_fall = -1
+let ph2e_rise = -1
+let ph1eb_fall = -1
+let ph2eb_fall = -1
+meas tran ph1_fall   when v(ph1)=$&vh   fall=1 td=$&ta
+meas tran ph1e_fall  when v(ph1e)=$&vh  fall=1 td=$&ta
+meas tran ph1b_rise  when v(ph1b)=$&vh  rise=1 td=$&ta
+meas tran ph2_rise   when v(ph2)=$&vh   rise=1 td=$&ta
+meas tran ph2e_rise  when v(ph2e)=$&vh  rise=1 td=$&ta
+meas tran ph2b_fall  when v(ph2b)=$&vh  fall=1 td=$&ta
+meas tran ph2eb_fall when v(ph2eb)=$&vh fall=1 td=$&ta
+meas tran ph2_fall   when v(ph2)=$&vh   fall=1 td=$&tb
+meas tran ph2e_fall  when v(ph2e)=$&vh  fall=1 td=$&tb
+meas tran ph2b_rise  when v(ph2b)=$&vh  rise=1 td=$&tb
+meas tran ph1_rise   when v(ph1)=$&vh   rise=1 td=$&tb
+meas tran ph1e_rise  when v(ph1e)=$&vh  rise=1 td=$&tb
+meas tran ph1b_fall  when v(ph1b)=$&vh  fall=1 td=$&tb
+meas tran ph1eb_fall when v(ph1eb)=$&vh fall=1 td=$&tb
+
+let edges = vector(14)
+let edges[0]  = ph1_fall - ta
+let edges[1]  = ph1e_fall - ta
+let edges[2]  = ph1b_rise - ta
+let edges[3]  = ph2_rise - ta
+let edges[4]  = ph2e_rise - ta
+let edges[5]  = ph2b_fall - ta
+let edges[6]  = ph2eb_fall - ta
+let edges[7]  = ph2_fall - tb
+let edges[8]  = ph2e_fall - tb
+let edges[9]  = ph2b_rise - tb
+let edges[10] = ph1_rise - tb
+let edges[11] = ph1e_rise - tb
+let edges[12] = ph1b_fall - tb
+let edges[13] = ph1eb_fall - tb
+
+let nonoverlap = -1000
+let deadtime   = 1000
+let early      = -1000
+let early_rise = -1000
+if (vh > 0.5) & (vecmin(edges) > 0)
+  let gaps = vector(4)
+  let gaps[0] = ph2_rise - ph1_fall
+  let gaps[1] = ph1_rise - ph2_fall
+  let gaps[2] = ph2b_fall - ph1b_rise
+  let gaps[3] = ph1b_fall - ph2b_rise
+  let early_gaps = vector(4)
+  let early_gaps[0] = ph2e_rise - ph1_fall
+  let early_gaps[1] = ph1e_rise - ph2_fall
+  let early_gaps[2] = ph2eb_fall - ph1b_rise
+  let early_gaps[3] = ph1eb_fall - ph2b_rise
+  let nonoverlap = vecmin(gaps)*1e9
+  if vecmin(early_gaps)*1e9 < nonoverlap
+    let nonoverlap = vecmin(early_gaps)*1e9
+  end
+  let deadtime = vecmax(gaps)*1e9
+  let leads = vector(2)
+  let leads[0] = ph1_fall - ph1e_fall
+  let leads[1] = ph2_fall - ph2e_fall
+  let early = vecmin(leads)*1e9
+  let lags = vector(2)
+  let lags[0] = ph1e_rise - ph1_rise
+  let lags[1] = ph2e_rise - ph2_rise
+  let early_rise = vecmin(lags)*1e9
+end
+echo "nonoverlap_ns = $&nonoverlap"
+echo "deadtime_ns = $&deadtime"
+echo "early_lead_ns = $&early"
+echo "early_rise_lag_ns = $&early_rise"
+
+* ------------------------------------------------------------------------------
+* DAC select in clock 2 after D = 1: DP in phase 1 alone
+* ------------------------------------------------------------------------------
+let tp = t2 + per/4
+let tq = t2 + 0.75*per
+let sel_dp  = -1
+let sel_dpb = 10
+let sel_dn  = 10
+let sel_dnb = -1
+let sel_dp2 = 10
+let sel_dn2 = 10
+meas tran sel_dp  find v(dp)  at=$&tp
+meas tran sel_dpb find v(dpb) at=$&tp
+meas tran sel_dn  find v(dn)  at=$&tp
+meas tran sel_dnb find v(dnb) at=$&tp
+meas tran sel_dp2 find v(dp)  at=$&tq
+meas tran sel_dn2 find v(dn)  at=$&tq
+let select_ok = 0
+if (vh > 0.5) & (sel_dp > vh) & (sel_dpb < vh) & (sel_dn < vh) & (sel_dnb > vh) & (sel_dp2 < vh) & (sel_dn2 < vh)
+  let select_ok = 1
+end
+echo "dac_select_ok = $&select_ok"
+
+* ------------------------------------------------------------------------------
+* Supply currents over clock 2, preamp with its bias alone in phase 1
+* ------------------------------------------------------------------------------
+let tc  = t2 + per
+let tp1 = t2 + 50e-9
+let tp2 = t2 + 200e-9
+let i_clk   = -1
+let i_quant = -1
+let i_pre   = -1
+meas tran i_clk   avg i(vmc) from=$&ta  to=$&tc
+meas tran i_quant avg i(vmq) from=$&ta  to=$&tc
+meas tran i_pre   avg i(vmq) from=$&tp1 to=$&tp2
+if (i_clk > 0) & (i_quant > 0) & (i_pre > 0)
+  let clk_ua = i_clk*1e6
+  let quant_ua = i_quant*1e6
+  let pre_ua = i_pre*1e6
+  echo "clkgen_ua = $&clk_ua"
+  echo "quant_ua = $&quant_ua"
+  echo "preamp_ua = $&pre_ua"
+end
+
+* ------------------------------------------------------------------------------
+* Kickback on the input pins around the +1 mV strobe
+* ------------------------------------------------------------------------------
+let kick = -1
+if plus_strobe > 0
+  let tw1 = plus_strobe - 2e-9
+  let tw2 = plus_strobe + 30e-9
+  let vdiff = v(inp) - v(inn)
+  meas tran kick pp vdiff from=$&tw1 to=$&tw2
+  if kick >= 0
+    let kick_uv = kick*1e6
+    echo "kickback_uv = $&kick_uv"
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,33 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# tone_post.py  tone bin and power from the tone run
+# ------------------------------------------------------------------------------
+"""Print tone_error_db and power_mw from the waveforms of benches/tone.sp."""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from masbpres import measure  # noqa: E402
+
+FIRST, LAST = 33, 256
+IDEAL = 0.5
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    time, columns = measure.read_wrdata(folder / "tone_wave.txt", ["v(dout)", "i(vvdd)"])
+    bits = measure.sample_bits(time, columns["v(dout)"], FIRST, LAST, vdd)
+    error = measure.tone_error_db(bits, IDEAL)
+    power = measure.average_power(time, -columns["i(vvdd)"], vdd,
+                                  measure.clock_start(FIRST), measure.clock_start(LAST + 1))
+    (folder / "tone_bits.txt").write_text("".join("1" if b > 0 else "0" for b in bits) + "\n")
+    print(f"tone_error_db = {error:.4f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

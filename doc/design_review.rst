@@ -1,0 +1,96 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  findings on the plan and where each is covered
+.. ----------------------------------------------------------------------------
+
+=====================
+masbpres design review
+=====================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before circuit design. Each finding below was worked as a
+concrete failing case, fixed in the plan, and given a test or a run. A finding
+whose test belongs to a part that is not built yet says so, and that part stands
+in signoff/pending.
+
+The first review gave the findings R1 to R11 in the table below.
+
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| No. | Failing case                              | Severity | Fix taken                                | Covered by                                  |
++=====+===========================================+==========+==========================================+=============================================+
+| R1  | A part trimmed at 27 C with 60 dB of gain | high     | The trim code is found at 27 C and       | Trim bench (rows g_trimmed and g_untrimmed) |
+|     | and run at 125 C with 55 dB is off by     |          | 1.2 V for each process corner and        | at four corners and six mismatch samples.   |
+|     | -0.29 %, while a search at each corner    |          | mismatch sample, then held while g is    |                                             |
+|     | reports at most 0.15 %.                   |          | rung at the corner. OTA gain budget      |                                             |
+|     |                                           |          | 75 dB at tt and 70 dB at every corner.   |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R2  | With no fixed SNDR estimator, one set of  | high     | Fixed estimator: coherent tone at bin    | Model bench and its estimator tests. Not    |
+|     | bitstreams reads 52.5 to 55.9 dB.         |          | 16445, Blackman-Harris, worst of 8       | built yet (pending: model).                 |
+|     |                                           |          | phases and seeds.                        |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R3  | CI corners missed ss at 125 C (settling,  | high     | Corners tt, ss_hot, ss_cold and ff_cold  | Every bench runs at the four corners in     |
+|     | gain) and ff at -40 C (non-overlap).      |          | in CI. Crossings run outside CI.         | CI. The crossing runs are not made yet      |
+|     |                                           |          |                                          | (pending: crossings).                       |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R4  | INT1 holding (feedback factor 0.86,       | high     | Loop broken in every phase state of both | ota_ac (phase_margin_deg,                   |
+|     | driving CAB) has about 28 degrees where   |          | OTAs, worst state taken. Settling of     | phase_margin_int2_deg, cm_phase_margin_deg) |
+|     | the integrating state has 68.             |          | INT1 integrating and recovering.         | and settle (settle_ns, settle_int2_ns).     |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R5  | Clocked trim gating puts CI near 150      | high     | Static trim switches, rings from         | The CPU table that CI prints.               |
+|     | minutes on 2 cores.                       |          | power-up of the resonator alone, six     |                                             |
+|     |                                           |          | samples, CPU time printed.               |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R6  | Switched nodes have no DC operating       | medium   | Transients start from a power-up ramp.   | startup (cmfb_startup) and the operating-   |
+|     | point, and start-up was read after the    |          | AC benches hold switched nodes at        | point check in ota_ac.                      |
+|     | tone window opened.                       |          | settled values and check the operating   |                                             |
+|     |                                           |          | point within 5 mV. Start-up is read at   |                                             |
+|     |                                           |          | the end of clock 24.                     |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R7  | Right plates reset to VCM = 0.57 V at     | medium   | VCMI is a pin of its own, set to 0.35 V  | ota_ac and startup at ss_cold.              |
+|     | ss_cold leave a PMOS pair's tail in       |          | for the PMOS input pair, and feeds every |                                             |
+|     | triode.                                   |          | right-plate reset.                       |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R8  | A stuck output gave code 39, clamped to   | medium   | The ring fit checks rank, amplitude,     | tests/test_ring.py (railed, flat, small,    |
+|     | 31. A railed ring gave r as not a number. |          | pole radius and residual. Code choice    | decaying, noisy, garbled rings) and         |
+|     |                                           |          | fails outside 0 to 31.                   | tests/test_trim_search.py. The production   |
+|     |                                           |          |                                          | procedure is not built yet (pending).       |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R9  | Two 5 kohm switches on the 2 pF CAB take  | medium   | CAB and CG switches at most 2 kohm at    | settle (row int2_settling) and the switch   |
+|     | INT2 to 203 to 247 ns.                    |          | ss_cold.                                 | sweep of sizing/tgate.py.                   |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R10 | With a = 0.3, B peaks at 0.600 V at       | low      | a = 0.25 (CIN = CDAC = 0.3 pF,           | The tone bench. The model's swing check is  |
+|     | 0 dBFS against a 0.6 V linear swing.      |          | CI1 = 1.2 pF), so B peaks at 0.50 V.     | not built yet (pending: model).             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R11 | The real-time STF is -z^-1, not -z^-2.    | low      | No circuit change. The one-clock         | The tone bench reads D[n] one clock after   |
+|     |                                           |          | latency is stated in the datasheet.      | its sample. Datasheet and model pending.    |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan, with no simulation, gave the three cases below.
+Each held for the plan.
+
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| No. | Failing case                              | Severity | Fix taken                                | Covered by                                  |
++=====+===========================================+==========+==========================================+=============================================+
+| S1  | At idle with -40 dBFS white dither the    | high     | Rule for the production procedure:       | Not built yet (pending: production_trim).   |
+|     | loop can hold constant ones (U = 0,       |          | dither shaped with a stop band over the  |                                             |
+|     | D = +1, A = 0, B = 0.125 V) for thousands |          | trim reach and its skirts, and a limit   |                                             |
+|     | of clocks, so a good part fails the ones  |          | on constant or alternating runs in place |                                             |
+|     | density check and its notch is poorly     |          | of the ones-density check, tested on     |                                             |
+|     | formed.                                   |          | settled streams of the leaky model.      |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| S2  | Half a step and the drift fill the whole  | high     | The trim bench rings, at the corner,     | trim bench (row g_trimmed) and              |
+|     | 0.2 %, so a production estimate 0.1 code  |          | every code that an estimate within       | tests/test_trim_search.py. The production   |
+|     | off picks a code that misses the limit,   |          | +/-0.025 % of g could return, and        | procedure's averaging is not built yet      |
+|     | while the trim bench, using the nearly    |          | reports the worst. Estimate error and    | (pending: production_trim).                 |
+|     | exact ring, passes.                       |          | drift share 0.05 %, so production must   |                                             |
+|     |                                           |          | average captures to 0.025 %.             |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| S3  | The accepted notch range was reversed,    | medium   | The accepted offset runs from            | Code range check in masbpres/trim_search.py |
+|     | so a capture at code 16 with the notch at |          | -(31 - code) to +code steps of 869 Hz    | with tests at both ends. The production     |
+|     | -13.6 kHz returned code 32, which five    |          | for the capture code, and a code outside | procedure is not built yet                  |
+|     | pins read as 0.                           |          | 0 to 31 fails.                           | (pending: production_trim).                 |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
