@@ -1,6 +1,6 @@
 * latch: quantizer decision at +/-1 mV after a large opposite input
 * ------------------------------------------------------------------------------
-* latch.sp  quantizer decision time and clock phase timing
+* latch.sp  quantizer decision, glitches and clock phase timing
 * ------------------------------------------------------------------------------
 
 .param vsup = {vdd}
@@ -35,13 +35,38 @@ CPH2EB ph2eb 0 0.3p
 * ------------------------------------------------------------------------------
 * Input: -200 mV, +1 mV, +200 mV, -1 mV, one clock each
 * ------------------------------------------------------------------------------
+
+* Clocks 4 to 9 swing 800 mV in phase 1, as the second integrator does, and
+* settle before the strobe to +50 uV, -50 uV, 0, 0, 0 and -50 uV.
 .param t1 = {t0+per}
 .param t2 = {t0+2*per}
 .param t3 = {t0+3*per}
+.param t4 = {t0+4*per}
+.param t5 = {t0+5*per}
+.param t6 = {t0+6*per}
+.param t7 = {t0+7*per}
+.param t8 = {t0+8*per}
+.param t9 = {t0+9*per}
+.param sa = 5n
+.param sb = 40n
+.param sc = 150n
+.param sd = 230n
 VSP   sp    0     PWL(0 0.5 {t1} 0.5 {t1+1n} 0.6005 {t2} 0.6005 {t2+1n} 0.7
-+                     {t3} 0.7 {t3+1n} 0.5995)
++                     {t3} 0.7 {t3+1n} 0.5995
++                     {t4+sa} 0.5995   {t4+sb} 0.2 {t4+sc} 0.2 {t4+sd} 0.600025
++                     {t5+sa} 0.600025 {t5+sb} 1.0 {t5+sc} 1.0 {t5+sd} 0.599975
++                     {t6+sa} 0.599975 {t6+sb} 0.2 {t6+sc} 0.2 {t6+sd} 0.6
++                     {t7+sa} 0.6      {t7+sb} 1.0 {t7+sc} 1.0 {t7+sd} 0.6
++                     {t8+sa} 0.6      {t8+sb} 1.0 {t8+sc} 1.0 {t8+sd} 0.6
++                     {t9+sa} 0.6      {t9+sb} 0.2 {t9+sc} 0.2 {t9+sd} 0.599975)
 VSN   sn    0     PWL(0 0.7 {t1} 0.7 {t1+1n} 0.5995 {t2} 0.5995 {t2+1n} 0.5
-+                     {t3} 0.5 {t3+1n} 0.6005)
++                     {t3} 0.5 {t3+1n} 0.6005
++                     {t4+sa} 0.6005   {t4+sb} 1.0 {t4+sc} 1.0 {t4+sd} 0.599975
++                     {t5+sa} 0.599975 {t5+sb} 0.2 {t5+sc} 0.2 {t5+sd} 0.600025
++                     {t6+sa} 0.600025 {t6+sb} 1.0 {t6+sc} 1.0 {t6+sd} 0.6
++                     {t7+sa} 0.6      {t7+sb} 0.2 {t7+sc} 0.2 {t7+sd} 0.6
++                     {t8+sa} 0.6      {t8+sb} 0.2 {t8+sc} 0.2 {t8+sd} 0.6
++                     {t9+sa} 0.6      {t9+sb} 1.0 {t9+sc} 1.0 {t9+sd} 0.600025)
 RSP   sp    inp   1k
 RSN   sn    inn   1k
 
@@ -62,7 +87,7 @@ CDNB  dnb   0 50f
 .control
 set noaskquit
 save v(vdd) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(d) v(dp) v(dpb) v(dn) v(dnb) v(inp) v(inn) i(vmc) i(vmq)
-tran 1n 3.3u
+tran 1n 6.7u
 
 * every measure is preset, so a failed one leaves a failing value
 let per = 549.45e-9
@@ -261,6 +286,54 @@ if plus_strobe > 0
     echo "kickback_uv = $&kick_uv"
   end
 end
+
+* ------------------------------------------------------------------------------
+* Glitches: D crossings outside the 30 ns after each PH2 rising edge
+* ------------------------------------------------------------------------------
+
+* Both quarter levels are counted, so a runt that stops half-way also counts.
+* Crossings inside a window beyond its net change count as well.
+let glitches = 1000
+if (vh > 0.5) & (ph2_rise > 0)
+  let tref  = ph2_rise - 2*per
+  let tfrom = 1.1e-6 + per/4
+  let npt   = length(time)
+  let tnow  = time[1,npt-1]
+  let rel   = tnow - tref
+  let lag   = rel - floor(rel/per)*per
+  let late  = lag gt 30e-9
+  let after = tnow gt tfrom
+  let levels = vector(2)
+  let levels[0] = 0.25*vsup
+  let levels[1] = 0.75*vsup
+  let counts = 0*vector(2)
+  let j = 0
+  while j < 2
+    let vlev = levels[j]
+    let high = v(d) gt vlev
+    let change = abs(high[1,npt-1] - high[0,npt-2])*after
+    let crossings = mean(change)*length(change)
+    let net = 0
+    let k = 0
+    while k < 10
+      let ta = tref + k*per
+      let tb = ta + 30e-9
+      let va = -1
+      let vb = -1
+      meas tran va find v(d) at=$&ta
+      meas tran vb find v(d) at=$&tb
+      if (va gt vlev) ne (vb gt vlev)
+        let net = net + 1
+      end
+      let k = k + 1
+    end
+    let counts[j] = crossings - net
+    let j = j + 1
+  end
+  let glitches = floor(vecmax(counts) + 0.5)
+end
+echo "glitches = $&glitches"
+shell python3 $ROOT/tools/cpu_mark.py
 .endc
 
 .end

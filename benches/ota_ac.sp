@@ -43,9 +43,9 @@ rph1b   ph1bs ph1b 100
 rph2    ph2s  ph2  100
 rph2b   ph2bs ph2b 100
 
-* XSPICE switches, because the plain sw model keeps a stale state in later op and AC runs
-.model sw2k aswitch(cntl_off=0 cntl_on={vdd} r_off=1e12 r_on=2k log=TRUE)
-.model sw3k aswitch(cntl_off=0 cntl_on={vdd} r_off=1e12 r_on=3k log=TRUE)
+* The environment switches are the integrators' own transmission gates, held
+* by the phase levels: 2u/8u on left plates, 6u/18u on the CAB and CG left
+* plates, 4u/8u on right plates.
 
 * ------------------------------------------------------------------------------
 * INT1 environment around OTA1
@@ -61,53 +61,61 @@ vi1n    o1n a1n dc 0 ac 0
 ii1p    0 o1p dc 0 ac 0
 ii1n    0 o1n dc 0 ac 0
 
-ci1p    o1n s1p 1.2p
-ci1n    o1p s1n 1.2p
+xci1p_0 o1n s1p cap_cmim w=19.945u l=19.945u
+xci1p_1 o1n s1p cap_cmim w=19.945u l=19.945u
+xci1n_0 o1p s1n cap_cmim w=19.945u l=19.945u
+xci1n_1 o1p s1n cap_cmim w=19.945u l=19.945u
 cs1p    s1p 0 50f                                   $ estimated summing-node wire
 cs1n    s1n 0 50f                                   $ estimated summing-node wire
 co1p    o1p 0 100f                                  $ estimated output wire and bottom plate
 co1n    o1n 0 100f                                  $ estimated output wire and bottom plate
 
 * CIN, CDAC and CG: right plates on VCMI in phase 1, on the summing node in phase 2
-cinp    lip rip 0.3p
-cinn    lin rin 0.3p
-rlip    lip vcm 3k
-rlin    lin vcm 3k
-ainp2   %v(ph2) %gd(rip s1p) sw3k
-ainn2   %v(ph2) %gd(rin s1n) sw3k
-ainp1   %v(ph1) %gd(rip vcmi) sw3k
-ainn1   %v(ph1) %gd(rin vcmi) sw3k
-
-cdacp   ldp rdp 0.3p
-cdacn   ldn rdn 0.3p
-rldp    ldp vcm 3k
-rldn    ldn vcm 3k
-adacp2  %v(ph2) %gd(rdp s1p) sw3k
-adacn2  %v(ph2) %gd(rdn s1n) sw3k
-adacp1  %v(ph1) %gd(rdp vcmi) sw3k
-adacn1  %v(ph1) %gd(rdn vcmi) sw3k
-
-cgp     lgp rgp 1.2p
-cgn     lgn rgn 1.2p
-rlgp    lgp vcm 2k
-rlgn    lgn vcm 2k
-agp2    %v(ph2) %gd(rgp s1p) sw2k
-agn2    %v(ph2) %gd(rgn s1n) sw2k
-agp1    %v(ph1) %gd(rgp vcmi) sw2k
-agn1    %v(ph1) %gd(rgn vcmi) sw2k
-
+xcinp_0 lip rip cap_cmim w=14.09u l=14.09u
+xcinn_0 lin rin cap_cmim w=14.09u l=14.09u
+xlip     lip vcm vdd 0 vdd 0 tgate wn=2u wp=8u l=0.35u
+xlin     lin vcm vdd 0 vdd 0 tgate wn=2u wp=8u l=0.35u
+xinp2    rip s1p ph2 ph2b vdd 0 tgate wn=4u wp=8u l=0.35u
+xinn2    rin s1n ph2 ph2b vdd 0 tgate wn=4u wp=8u l=0.35u
+xinp1    rip vcmi ph1 ph1b vdd 0 tgate wn=4u wp=8u l=0.35u
+xinn1    rin vcmi ph1 ph1b vdd 0 tgate wn=4u wp=8u l=0.35u
+xcdacp_0 ldp rdp cap_cmim w=14.09u l=14.09u
+xcdacn_0 ldn rdn cap_cmim w=14.09u l=14.09u
+xldp     ldp vcm vdd 0 vdd 0 tgate wn=2u wp=8u l=0.35u
+xldn     ldn vcm vdd 0 vdd 0 tgate wn=2u wp=8u l=0.35u
+xdacp2   rdp s1p ph2 ph2b vdd 0 tgate wn=4u wp=8u l=0.35u
+xdacn2   rdn s1n ph2 ph2b vdd 0 tgate wn=4u wp=8u l=0.35u
+xdacp1   rdp vcmi ph1 ph1b vdd 0 tgate wn=4u wp=8u l=0.35u
+xdacn1   rdn vcmi ph1 ph1b vdd 0 tgate wn=4u wp=8u l=0.35u
+xcgp_0 lgp rgp cap_cmim w=19.945u l=19.945u
+xcgp_1 lgp rgp cap_cmim w=18.965u l=18.965u
+xcgp_2 lgp rgp cap_cmim w=6.15u l=6.15u
+xcgn_0 lgn rgn cap_cmim w=19.945u l=19.945u
+xcgn_1 lgn rgn cap_cmim w=18.965u l=18.965u
+xcgn_2 lgn rgn cap_cmim w=6.15u l=6.15u
+xlgp     lgp vcm vdd 0 vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+xlgn     lgn vcm vdd 0 vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+xgp2     rgp s1p ph2 ph2b vdd 0 tgate wn=4u wp=8u l=0.35u
+xgn2     rgn s1n ph2 ph2b vdd 0 tgate wn=4u wp=8u l=0.35u
+xgp1     rgp vcmi ph1 ph1b vdd 0 tgate wn=4u wp=8u l=0.35u
+xgn1     rgn vcmi ph1 ph1b vdd 0 tgate wn=4u wp=8u l=0.35u
 * CAB in phase 1 into INT2's summing node, taken as AC ground on VCMI
-cab1p   lap rap 2p
-cab1n   lan ran 2p
-aab1p1  %v(ph1) %gd(o1p lap) sw2k
-aab1n1  %v(ph1) %gd(o1n lan) sw2k
-aab1p2  %v(ph2) %gd(lap vcm) sw2k
-aab1n2  %v(ph2) %gd(lan vcm) sw2k
-aar1p   %v(ph1) %gd(rap vcmi) sw2k
-aar1n   %v(ph1) %gd(ran vcmi) sw2k
-aar1p2  %v(ph2) %gd(rap vcmi) sw2k
-aar1n2  %v(ph2) %gd(ran vcmi) sw2k
-
+xcab1p_0 lap rap cap_cmim w=18.205u l=18.205u
+xcab1p_1 lap rap cap_cmim w=18.205u l=18.205u
+xcab1p_2 lap rap cap_cmim w=18.205u l=18.205u
+xcab1p_3 lap rap cap_cmim w=18.205u l=18.205u
+xcab1n_0 lan ran cap_cmim w=18.205u l=18.205u
+xcab1n_1 lan ran cap_cmim w=18.205u l=18.205u
+xcab1n_2 lan ran cap_cmim w=18.205u l=18.205u
+xcab1n_3 lan ran cap_cmim w=18.205u l=18.205u
+xab1p1   o1p lap ph1 ph1b vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+xab1n1   o1n lan ph1 ph1b vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+xab1p2   lap vcm ph2 ph2b vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+xab1n2   lan vcm ph2 ph2b vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+xar1p    rap vcmi ph1 ph1b vdd 0 tgate wn=4u wp=8u l=0.35u
+xar1n    ran vcmi ph1 ph1b vdd 0 tgate wn=4u wp=8u l=0.35u
+xar1p2   rap vcmi ph2 ph2b vdd 0 tgate wn=4u wp=8u l=0.35u
+xar1n2   ran vcmi ph2 ph2b vdd 0 tgate wn=4u wp=8u l=0.35u
 * ------------------------------------------------------------------------------
 * INT2 environment around OTA2
 * ------------------------------------------------------------------------------
@@ -119,35 +127,45 @@ vi2n    o2n a2n dc 0 ac 0
 ii2p    0 o2p dc 0 ac 0
 ii2n    0 o2n dc 0 ac 0
 
-ci2p    o2n s2p 1.0p
-ci2n    o2p s2n 1.0p
+xci2p_0 o2n s2p cap_cmim w=18.205u l=18.205u
+xci2p_1 o2n s2p cap_cmim w=18.205u l=18.205u
+xci2n_0 o2p s2n cap_cmim w=18.205u l=18.205u
+xci2n_1 o2p s2n cap_cmim w=18.205u l=18.205u
 cs2p    s2p 0 50f                                   $ estimated summing-node wire
 cs2n    s2n 0 50f                                   $ estimated summing-node wire
 co2p    o2p 0 120f                                  $ estimated wire and preamp input
 co2n    o2n 0 120f                                  $ estimated wire and preamp input
 
 * CAB from OTA1's output, taken as AC ground on VCM
-cab2p   lbp rbp 2p
-cab2n   lbn rbn 2p
-rlbp    lbp vcm 2k
-rlbn    lbn vcm 2k
-aab2p1  %v(ph1) %gd(rbp s2p) sw2k
-aab2n1  %v(ph1) %gd(rbn s2n) sw2k
-aab2p2  %v(ph2) %gd(rbp vcmi) sw2k
-aab2n2  %v(ph2) %gd(rbn vcmi) sw2k
-
+xcab2p_0 lbp rbp cap_cmim w=18.205u l=18.205u
+xcab2p_1 lbp rbp cap_cmim w=18.205u l=18.205u
+xcab2p_2 lbp rbp cap_cmim w=18.205u l=18.205u
+xcab2p_3 lbp rbp cap_cmim w=18.205u l=18.205u
+xcab2n_0 lbn rbn cap_cmim w=18.205u l=18.205u
+xcab2n_1 lbn rbn cap_cmim w=18.205u l=18.205u
+xcab2n_2 lbn rbn cap_cmim w=18.205u l=18.205u
+xcab2n_3 lbn rbn cap_cmim w=18.205u l=18.205u
+xlbp     lbp vcm vdd 0 vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+xlbn     lbn vcm vdd 0 vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+xab2p1   rbp s2p ph1 ph1b vdd 0 tgate wn=4u wp=8u l=0.35u
+xab2n1   rbn s2n ph1 ph1b vdd 0 tgate wn=4u wp=8u l=0.35u
+xab2p2   rbp vcmi ph2 ph2b vdd 0 tgate wn=4u wp=8u l=0.35u
+xab2n2   rbn vcmi ph2 ph2b vdd 0 tgate wn=4u wp=8u l=0.35u
 * CG sampling B in phase 1
-cg2p    lcp rcp 1.2p
-cg2n    lcn rcn 1.2p
-acg2p1  %v(ph1) %gd(o2p lcp) sw2k
-acg2n1  %v(ph1) %gd(o2n lcn) sw2k
-acg2p2  %v(ph2) %gd(lcp vcm) sw2k
-acg2n2  %v(ph2) %gd(lcn vcm) sw2k
-arg2p1  %v(ph1) %gd(rcp vcmi) sw2k
-arg2n1  %v(ph1) %gd(rcn vcmi) sw2k
-arg2p2  %v(ph2) %gd(rcp vcmi) sw2k
-arg2n2  %v(ph2) %gd(rcn vcmi) sw2k
-
+xcg2p_0 lcp rcp cap_cmim w=19.945u l=19.945u
+xcg2p_1 lcp rcp cap_cmim w=18.965u l=18.965u
+xcg2p_2 lcp rcp cap_cmim w=6.15u l=6.15u
+xcg2n_0 lcn rcn cap_cmim w=19.945u l=19.945u
+xcg2n_1 lcn rcn cap_cmim w=18.965u l=18.965u
+xcg2n_2 lcn rcn cap_cmim w=6.15u l=6.15u
+xcg2p1   o2p lcp ph1 ph1b vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+xcg2n1   o2n lcn ph1 ph1b vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+xcg2p2   lcp vcm ph2 ph2b vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+xcg2n2   lcn vcm ph2 ph2b vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+xrg2p1   rcp vcmi ph1 ph1b vdd 0 tgate wn=4u wp=8u l=0.35u
+xrg2n1   rcn vcmi ph1 ph1b vdd 0 tgate wn=4u wp=8u l=0.35u
+xrg2p2   rcp vcmi ph2 ph2b vdd 0 tgate wn=4u wp=8u l=0.35u
+xrg2n2   rcn vcmi ph2 ph2b vdd 0 tgate wn=4u wp=8u l=0.35u
 * ------------------------------------------------------------------------------
 * Holds for the AC runs
 * ------------------------------------------------------------------------------

@@ -6,7 +6,7 @@ masbpres startup: CMFB from power-up and from either rail
 .include cells/int2.sp
 
 * same integration as the tone bench, for the same reasons
-.options method=trap reltol=1e-3 xmu=0.49
+.options method=gear reltol=2e-3 rshunt=1e12
 
 .param tclk   = {1/1.82e6}
 .param tramp  = 1u
@@ -15,6 +15,8 @@ masbpres startup: CMFB from power-up and from either rail
 .param rail   = 0
 .csparam t24  = {t24}
 .csparam tend = {t24 + 10n}
+.csparam thold = {tramp - 10n}
+.csparam vsup = {vdd}
 
 * supply and references, ramped together
 vvdd   vdd    0 pwl(0 0 {tramp} {vdd})
@@ -87,6 +89,22 @@ foreach case 0 1 2
   if vap < -1 | van < -1 | vbp < -1 | vbn < -1 | vcmn < -1
     echo "startup: a measure failed in case $case"
     quit 1
+  end
+
+  * the held cases must really start from their rail
+  if $case > 0
+    let rail = 0
+    if $case = 1
+      let rail = vsup
+    end
+    let hap = -9
+    let hbn = -9
+    meas tran hap find v(ap) at=$&thold
+    meas tran hbn find v(bn) at=$&thold
+    if abs(hap - rail) > 0.05 | abs(hbn - rail) > 0.05
+      echo "startup: outputs not held at the rail in case $case"
+      quit 1
+    end
   end
   let cm1 = abs((vap + van)/2 - vcmn)*1000
   let cm2 = abs((vbp + vbn)/2 - vcmn)*1000

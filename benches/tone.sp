@@ -6,10 +6,10 @@ masbpres tone: 455 kHz at -6 dBFS from power-up
 .include cells/int2.sp
 .include cells/masbpres.sp
 
-* Trapezoidal integration at the default tolerance takes a quarter of the CPU
-* time of gear at 1e-4, and the bin needs no finer accuracy. The slight damping
-* (xmu 0.49) avoids a time-step collapse on VCM seen with plain trapezoidal.
-.options method=trap reltol=1e-3 xmu=0.49
+* Gear at reltol 2e-3 with a 1 Tohm shunt on every node runs the record in a
+* quarter of the CPU time of gear at 1e-4. Damped or plain trapezoidal
+* integration collapsed its time step on VCM in some corners and samples.
+.options method=gear reltol=2e-3 rshunt=1e12
 
 .param tclk   = {1/1.82e6}
 .param tramp  = 1u

@@ -34,7 +34,7 @@ DECK = """masbpres trim: resonator free ring with D held
 .include {netlist}
 .include {root}/cells/int1.sp
 .include {root}/cells/int2.sp
-.options method=trap reltol=1e-3 xmu=0.49
+.options method=gear reltol=2e-3 rshunt=1e12
 
 .param tclk  = {{1/1.82e6}}
 .param tramp = 1u

@@ -24,6 +24,27 @@ carrier. The macro runs from one supply of 1.14 to 1.26 V over -40 to 125 C.
  IBIAS --> BIAS --> OTA1, OTA2, preamp
 ```
 
+## 2 Pins
+
+The pins of the macro are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.14 to 1.26 V |
+| INP, INN | input | differential input, common mode 0.6 V, full scale 0.5 V differential amplitude |
+| VREFP, VREFN | input | DAC references, 0.85 V and 0.35 V |
+| VCM | input | left-plate reset and OTA output common mode, 0.6 V |
+| VCMI | input | right-plate reset and OTA input common mode, 0.35 V |
+| IBIAS | input | 10 uA bias current into the pin |
+| CLK | input | 1.82 MHz clock, phase 1 starts at its rising edge |
+| TRIM4 to TRIM0 | input | static trim code, 16 is nominal, each code raises g by 0.3 % |
+| DOUT | output | bitstream, 1 when the second integrator output is positive |
+
+DOUT changes just after the PH2 rising edge and holds through the next phase
+1. The bit decided in clock n + 1 is the first to carry the input sampled in
+clock n, so the signal transfer is -z^-1 from the sampling instant, one clock
+of latency.
+
 RESULTS_PLACEHOLDER
 
 ## 4 Use
