@@ -5,8 +5,8 @@ masbpres startup: CMFB from power-up and from either rail
 .include cells/int1.sp
 .include cells/int2.sp
 
-* same integration as the tone bench, for the same reasons
-.options method=gear reltol=2e-3 rshunt=1e12
+* benches/startup.py puts the .options line here, as for the tone bench
+* integration settings
 
 .param tclk   = {1/1.82e6}
 .param tramp  = 1u
@@ -111,6 +111,5 @@ foreach case 0 1 2
   echo "cm_error_mv = $&cm1"
   echo "cm_error_mv = $&cm2"
 end
-shell python3 $ROOT/tools/cpu_mark.py
 .endc
 .end

@@ -6,10 +6,9 @@ masbpres tone: 455 kHz at -6 dBFS from power-up
 .include cells/int2.sp
 .include cells/masbpres.sp
 
-* Gear at reltol 2e-3 with a 1 Tohm shunt on every node runs the record in a
-* quarter of the CPU time of gear at 1e-4. Damped or plain trapezoidal
-* integration collapsed its time step on VCM in some corners and samples.
-.options method=gear reltol=2e-3 rshunt=1e12
+* benches/tone.py puts the .options line here, tightening it when the time
+* step collapses
+* integration settings
 
 .param tclk   = {1/1.82e6}
 .param tramp  = 1u
@@ -63,6 +62,5 @@ tran 20n $&tstop
 set wr_singlescale
 set wr_vecnames
 wrdata tone_wave.txt v(dout) i(vvdd)
-shell python3 $ROOT/tools/cpu_mark.py
 .endc
 .end

@@ -20,9 +20,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from masbpres import measure, trim_search  # noqa: E402
+from masbpres import batch, measure, trim_search  # noqa: E402
 from masbpres.ring import fit_ring  # noqa: E402
-from masbpres.spice import Session  # noqa: E402
+from masbpres.spice import Session, SpiceError  # noqa: E402
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
@@ -92,8 +92,18 @@ def ring(session, folder, code, temp, vdd, tag):
     bits = {f"t{i}": (code >> i) & 1 for i in range(5)}
     params = " ".join(f"{k}={v}" for k, v in bits.items())
     stop = measure.clock_start(LAST + 2)
-    session.command(f"alterparam {params}\nalterparam vsup={vdd}\nreset\n"
-                    f"option temp={temp}\nsave v(bp) v(bn)\ntran 20n {stop:.6e}")
+    for options in batch.LADDER:
+        try:
+            session.command(f"alterparam {params}\nalterparam vsup={vdd}\nreset\n"
+                            f"option temp={temp}\noption {options}\n"
+                            f"save v(bp) v(bn)\ntran 20n {stop:.6e}")
+            break
+        except SpiceError as error:
+            if batch.COLLAPSE not in str(error).lower():
+                raise
+            print(f"ring {tag}: time step collapsed with {options}", file=sys.stderr)
+    else:
+        raise SpiceError(f"ring {tag}: every integration setting collapsed")
     wave = folder / f"ring_{tag}.txt"
     session.command(f"set wr_singlescale\nset wr_vecnames\nwrdata {wave.name} v(bp) v(bn)")
     time, columns = measure.read_wrdata(wave, ["v(bp)", "v(bn)"])

@@ -41,7 +41,13 @@ node still collapsed in 3 of 24 resonator rings (4 corners, 6 mismatch samples,
 4 us each), at quiet points of phase 2 where no node was seen to oscillate, and
 in 3 of 4 tone runs. Gear at reltol 2e-3 with the shunt ran all 24 rings to
 14 us. Its ring reads g within 0.004 % of gear at reltol 1e-4 (-0.047 % against
--0.0435 % at tt, sample 1). The tone, start-up and trim benches use it.
+-0.0435 % at tt, sample 1), and the trim bench uses it, falling back to reltol
+1e-3 and then 1e-4 when a ring collapses. The whole modulator over 256 clocks
+still collapsed at reltol 2e-3 and at 1e-3, at tt and at ss_hot, each time 10
+to 16 ns after a phase began and at the same instant when the same deck was run
+again. The cause is not found yet. The tone and start-up benches therefore run
+gear at reltol 1e-4, which costs about three times the CPU time and keeps the
+tone run above its CPU budget.
 
 4 Behavioural DAC select in the settle bench
 ============================================

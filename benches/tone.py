@@ -1,24 +1,32 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# tone_post.py  tone bin and power from the tone run
+# tone.py  tone run on transistors, bin and power
 # ------------------------------------------------------------------------------
-"""Print tone_error_db and power_mw from the waveforms of benches/tone.sp."""
+"""Run benches/tone.sp at the corner and print tone_error_db and power_mw."""
 
 import os
 import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
-from masbpres import measure  # noqa: E402
+from masbpres import batch, measure  # noqa: E402
 
 FIRST, LAST = 33, 256
 IDEAL = 0.5
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    text = batch.compose((ROOT / "benches" / "tone.sp").read_text(),
+                         os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT)
+    try:
+        batch.run(text, folder, "tone", batch.TIGHT)
+    finally:
+        (folder / "cpu_seconds.txt").write_text(f"{batch.cpu_seconds():.2f}\n")
+
     time, columns = measure.read_wrdata(folder / "tone_wave.txt", ["v(dout)", "i(vvdd)"])
     bits = measure.sample_bits(time, columns["v(dout)"], FIRST, LAST, vdd)
     error = measure.tone_error_db(bits, IDEAL)
