@@ -37,9 +37,9 @@ The first review gave the findings R1 to R11 in the table below.
 |     | driving CAB) has about 28 degrees where   |          | OTAs, worst state taken. Settling of     | phase_margin_int2_deg, cm_phase_margin_deg) |
 |     | the integrating state has 68.             |          | INT1 integrating and recovering.         | and settle (settle_ns, settle_int2_ns).     |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
-| R5  | Clocked trim gating puts CI near 150      | high     | Static trim switches, rings from         | The CPU table that CI prints.               |
-|     | minutes on 2 cores.                       |          | power-up of the resonator alone, six     |                                             |
-|     |                                           |          | samples, CPU time printed.               |                                             |
+| R5  | Clocked trim gating puts CI near 150      | high     | Static trim switches, rings from         | The CPU table that CI prints. The tone run  |
+|     | minutes on 2 cores.                       |          | power-up of the resonator alone, six     | still exceeds its budget (pending:          |
+|     |                                           |          | samples, CPU time printed.               | run_time).                                  |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
 | R6  | Switched nodes have no DC operating       | medium   | Transients start from a power-up ramp.   | startup (cmfb_startup) and the operating-   |
 |     | point, and start-up was read after the    |          | AC benches hold switched nodes at        | point check in ota_ac.                      |

@@ -45,7 +45,46 @@ DOUT changes just after the PH2 rising edge and holds through the next phase
 clock n, so the signal transfer is -z^-1 from the sampling instant, one clock
 of latency.
 
-RESULTS_PLACEHOLDER
+## 3 Results
+
+The table below is spec/table.md of the `signoff run` made by `bash .ci/run`
+in a fresh clone of commit 398dd8a on 21 December 2026, which ended in
+SIGNOFF OPEN. Every figure comes from the schematic (no block is drawn yet).
+The rows on the behavioural model are not measured because the model is not
+built, and they stand in signoff/pending. After that run only the bench
+time-outs of the sign-off configuration, the reasons in signoff/pending and
+the documents changed.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 455 kHz bin of the bitstream over clocks 33 to 256 after power-up against its ideal value, -6 dBFS input, transistors, typical | at least -1, at most 1 | 0.0932 | dB | tt | 0.0932 | 0.0932 | met on the schematic |
+| 455 kHz bin of the bitstream over clocks 33 to 256 after power-up against its ideal value, -6 dBFS input, transistors, every corner | at least -1, at most 1 | 0.0932 | dB | tt | -0.067 | 0.0932 | met on the schematic |
+| supply power of the whole macro while it converts the tone, transistors | at most 1 | 0.6116 | mW | tt | 0.6116 | 0.6116 | met on the schematic |
+| OTA differential DC gain, extracted once drawn | at least 55 | 75.693 | dB | ss_hot | 75.693 | 81.455 | met on the schematic |
+| differential loop phase margin of the first-integrator OTA in its switched-capacitor load, worse of its integrating and holding states, extracted once drawn | at least 60 | 70.015 | deg | ss_hot | 70.015 | 85.345 | met on the schematic |
+| differential loop phase margin of the second-integrator OTA in its own load, worse of its two phase states | at least 60 | 85.299 | deg | ss_hot | 85.299 | 93.342 | met on the schematic |
+| common-mode loop phase margin through the CMFB, worst phase state of either integrator | at least 60 | 79.326 | deg | ss_hot | 79.326 | 84.951 | met on the schematic |
+| first-integrator differential settling to 0.1 % of its step, worse of integrating and recovering from its load, extracted once drawn | at most 200 | 181.46 | ns | ss_hot | 104.4 | 181.46 | met on the schematic |
+| output common-mode error of both OTAs at the end of clock 24, after power-up and after release from either rail | at most 10 | 5.1473 | mV | ss_cold | 0.0755 | 5.1473 | met on the schematic |
+| quantizer decision time at 1 mV overdrive of either sign, transistors | at most 20 | 1.543 | ns | ss_cold | 0.629 | 1.543 | met on the schematic |
+| error of g with the code found at 27 C and 1.2 V held, from the resonator free ring with the quantizer open, transistors, every corner and mismatch sample | at least -0.2, at most 0.2 | -0.1256 | % | ss_hot sample 3 | -0.1256 | 0.0595 | met on the schematic |
+| error of g at mid-code, reported, transistors | no limit | -0.0471 | % | tt sample 1 | -0.1256 | 0.0595 | measured on the schematic (stretch) |
+| model against transistors on the 455 kHz tone bin of the same run, model parameters from block runs at the same corner | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
+| in-band SNDR over 450 to 460 kHz at -3 dBFS after trim, worst of 8 fixed tone phases and noise seeds, model | at least 54 |  | dB |  |  |  | not measured |
+| stretch goal for the in-band SNDR after trim, model | at least 56 |  | dB |  |  |  | not measured (stretch) |
+| in-band SNDR at mid-code, reported, model | no limit |  | dB |  |  |  | not measured (stretch) |
+| second-integrator differential settling to 0.1 % while driving CG and the preamp | at most 200 | 170.46 | ns | ss_hot | 102.87 | 170.46 | met on the schematic |
+| output transitions of the quantizer away from the 30 ns after a strobe, with large swings in phase 1 and inputs of 0 and 50 uV at the strobe | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| smallest non-overlap of the two clock phases and of their complements | at least 3 | 4.216 | ns | ff_cold | 4.216 | 10.856 | met on the schematic |
+| largest gap between one phase falling and the other rising | at most 15 | 10.873 | ns | ss_hot | 4.223 | 10.873 | met on the schematic |
+
+![Spectrum of the tone run](doc/tone_spectrum.png)
+
+The plot shows the spectrum of the 224 bits of clocks 33 to 256 from the tone
+run at tt of the same sign-off run (schematic). The record is short, so the
+noise notch at 455 kHz is only roughly resolved. In-band SNDR is a figure of
+the behavioural model, which is not built yet.
+
 
 ## 4 Use
 
@@ -57,14 +96,16 @@ everything that failed stands in `signoff/pending`.
 Set-up and the main job (the modulator at typical: tone figure, power and the
 spectrum plot doc/tone_spectrum.png) are one command on a fresh machine:
 
-    python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt && PATH=$PWD/build/venv/bin:$PATH make tables tone
+    make tone
 
-The tests (the unit tests, then `signoff run` whole on each configuration in
-signoff/, then the CPU table) are:
+The tests (Python environment, gm/ID tables, the unit tests, then
+`signoff run` whole on each configuration in signoff/, then a table of each
+bench's CPU time) are one command too:
 
-    bash .ci/run
+    make test
 
-which installs what it uses and runs `make test`.
+`bash .ci/run` installs the system packages it needs and runs `make test`,
+then prints signoff/pending. The whole run takes about 70 minutes on 8 cores.
 
 ## 5 Files
 
