@@ -32,8 +32,8 @@ $(VENV)/installed: requirements.txt
 
 tables: venv build/gmid/gds_law.json $(CORNERS:%=build/gmid/tgate_%.txt)
 
-build/gmid/gds_law.json: sizing/sweep.py sizing/gmid.py | venv
-	$(PYTHON) sizing/sweep.py --out build/gmid
+build/gmid/gds_law.json: sizing/sweep.py sizing/gmid.py masbpres/measure.py | venv
+	$(PYTHON) -m sizing.sweep --out build/gmid
 	$(PYTHON) sizing/gmid.py report --folder build/gmid
 
 build/gmid/tgate_%.txt: sizing/tgate.py | venv

@@ -13,7 +13,7 @@ PERIOD = 1.0 / FS
 START = 1e-6
 
 
-class MeasureError(Exception):
+class MeasureError(ValueError):
     pass
 
 
@@ -21,21 +21,30 @@ class MeasureError(Exception):
 # Waveform files
 # ------------------------------------------------------------------------------
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path):
+    """Header and rows of an ngspice wrdata file written with wr_vecnames."""
     path = pathlib.Path(path)
     if not path.is_file():
-        raise MeasureError(f"waveform file missing: {path}")
+        raise FileNotFoundError(f"data file missing: {path}")
     with open(path) as handle:
         header = handle.readline().split()
         try:
             table = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
-            raise MeasureError(f"waveform file garbled: {path}: {error}") from None
+            raise MeasureError(f"data file garbled: {path}: {error}") from None
     if len(header) < 2 or table.shape[0] < 2 or table.shape[1] != len(header):
-        raise MeasureError(f"waveform file garbled: {path}: header {header}, shape {table.shape}")
+        raise MeasureError(f"data file garbled: {path}: header {header}, shape {table.shape}")
     if not np.all(np.isfinite(table)):
-        raise MeasureError(f"waveform file {path} holds non-numbers")
+        raise MeasureError(f"data file {path} holds non-numbers")
+    return header, table
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        header, table = read_table(path)
+    except FileNotFoundError as error:
+        raise MeasureError(str(error)) from None
     time = table[:, 0]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"waveform file {path}: time runs backwards")

@@ -17,6 +17,8 @@ import subprocess
 
 import numpy as np
 
+from masbpres.measure import read_table
+
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 
 # ------------------------------------------------------------------------------
@@ -89,16 +91,7 @@ def load(kind, corner, folder):
     vgs = vds = None
     for index in range(len(VSB)):
         path = folder / f"{kind}_{corner}_vsb{index}.txt"
-        if not path.is_file():
-            raise FileNotFoundError(f"sweep file missing: {path}")
-        with open(path) as handle:
-            header = handle.readline().split()
-            try:
-                table = np.loadtxt(handle, ndmin=2)
-            except ValueError as error:
-                raise ValueError(f"sweep file garbled: {path}: {error}") from None
-        if not np.all(np.isfinite(table)):
-            raise ValueError(f"sweep file {path} holds non-numbers")
+        header, table = read_table(path)
         if vgs is None:
             # ngspice writes the inner (VGS) sweep first, so it restarts once per VDS
             restarts = np.flatnonzero(np.diff(table[:, 0]) * np.sign(table[1, 0] - table[0, 0]) < 0)
