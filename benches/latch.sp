@@ -3,6 +3,8 @@
 * latch.sp  quantizer decision, glitches and clock phase timing
 * ------------------------------------------------------------------------------
 
+.options method=gear reltol=1e-4
+
 .param vsup = {vdd}
 .param per  = 549.45n
 .param t0   = 1.1u

@@ -3,6 +3,8 @@ masbpres ota_ac: OTA loop gain in each phase state of both integrators
 * ota_ac.sp  OTA loop gains in both integrator phase states
 * ------------------------------------------------------------------------------
 
+.options method=gear reltol=1e-4
+
 .param tclk  = {1/1.82e6}
 .param thalf = {tclk/2}
 .param tramp = 1u

@@ -2,6 +2,8 @@ masbpres settle: INT1 and INT2 settling on the largest steps
 * ------------------------------------------------------------------------------
 * settle.sp  integrator settling on full-scale steps
 * ------------------------------------------------------------------------------
+
+.options method=gear reltol=1e-4
 .include cells/int1.sp
 .include cells/int2.sp
 
