@@ -6,12 +6,16 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CORNERS := tt ss_hot ss_cold ff_cold
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TONE    := build/signoff/masbpres.sim.tone/spec/tone/tt
+comma   := ,
+empty   :=
+space   := $(empty) $(empty)
+TONE_RUN := build/signoff/masbpres.sim.tone
+EXTRACTED := build/extracted/ota_fingers.spice
 
 # Bench scripts run as python3 under signoff, so the venv leads the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv tables tone unit signoff test cpu clean
+.PHONY: all venv tables layout gds redraw tone unit signoff test cpu crossings clean
 
 all: tables
 
@@ -40,12 +44,38 @@ build/gmid/tgate_%.txt: sizing/tgate.py | venv
 	$(PYTHON) -m sizing.tgate --corner $* --out build/gmid > /dev/null
 
 # ------------------------------------------------------------------------------
+# Layout of the first-integrator OTA
+# ------------------------------------------------------------------------------
+
+layout: $(EXTRACTED)
+
+build/gds/ota.gds: layout/ota.py layout/pcell.py | venv
+	$(PYTHON) layout/ota.py --out $@ --pcells build/pcells
+
+$(EXTRACTED): build/gds/ota.gds cells/ota.sp layout/fingers.py signoff/ota.toml | venv
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) layout/fingers.py build/extracted/ota.spice --out $@
+
+# A planted fault patches layout/ota.py in a copy whose build files need not be
+# older than the patch, so these two redraw whatever the time stamps say.
+gds: | venv
+	$(PYTHON) layout/ota.py --out build/gds/ota.gds --pcells build/pcells
+
+redraw: gds
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) layout/fingers.py build/extracted/ota.spice --out $(EXTRACTED)
+
+# ------------------------------------------------------------------------------
 # Main job: the modulator at typical
 # ------------------------------------------------------------------------------
 
-tone: tables
-	signoff sim signoff/masbpres.toml tone --corner tt
-	$(PYTHON) tools/plot_tone.py $(TONE) --out doc/tone_spectrum.png --label ", schematic, tt"
+# signoff sim exits 1 while a row of the tone bench is not measured yet (the
+# model agreement), so its status is shown and the job fails only when the run
+# left no bitstream to plot.
+tone: tables layout
+	@signoff sim signoff/masbpres.toml tone --corner tt --out $(TONE_RUN) || \
+	  echo "note: signoff sim ended with status $$?; its rows are listed above"
+	$(PYTHON) tools/plot_tone.py $(TONE_RUN)/spec/tone/tt --out doc/tone_spectrum.png --label ", tt"
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -54,7 +84,7 @@ tone: tables
 unit: tables
 	$(PYTHON) -m pytest -q tests
 
-signoff: tables
+signoff: tables layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -63,6 +93,22 @@ cpu: venv
 	$(PYTHON) tools/cpu_table.py build/signoff
 
 test: unit signoff cpu
+
+# ------------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ------------------------------------------------------------------------------
+
+CROSSINGS        := ff_hot_low ff_hot_high ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := latch ota_ac settle trim_step startup
+
+crossings: tables layout
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
+	  echo "$$bench: signoff sim status $$? (build/crossings/$$bench.log)"; \
+	done
+	$(PYTHON) tools/crossings_table.py build/crossings $(CROSSING_BENCHES) > doc/crossings_table.rst
 
 clean:
 	rm -rf build

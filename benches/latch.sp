@@ -24,15 +24,70 @@ RCK   cksrc clk   100
 
 XCG   vddc 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clkgen
 
-* phase nets, gate and wire load
-CPH1   ph1   0 0.5p
-CPH1B  ph1b  0 0.5p
-CPH2   ph2   0 0.5p
-CPH2B  ph2b  0 0.5p
-CPH1E  ph1e  0 0.3p
-CPH1EB ph1eb 0 0.3p
-CPH2E  ph2e  0 0.3p
-CPH2EB ph2eb 0 0.3p
+* ------------------------------------------------------------------------------
+* Phase loads: every switch gate of int1, int2 and both OTAs, plus wiring
+* ------------------------------------------------------------------------------
+* The quantizer's own phase gates are its instance below. Channels sit at the
+* levels they see in the modulator: left plates and CMFB on VCM, right plates
+* on VCMI.
+VLP   vlp   0     PWL(0 0 1u 0.60)
+VRP   vrp   0     PWL(0 0 1u 0.35)
+
+* phase 1, left plates
+XL1I1 vlp vlp ph1  ph1b  vdd 0 tgate wn=2u wp=8u  l=0.35u
+XL1I2 vlp vlp ph1  ph1b  vdd 0 tgate wn=2u wp=8u  l=0.35u
+XL1G1 vlp vlp ph1  ph1b  vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+XL1G2 vlp vlp ph1  ph1b  vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+XL1A1 vlp vlp ph1  ph1b  vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+XL1A2 vlp vlp ph1  ph1b  vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+
+* phase 2, left plates
+XL2I1 vlp vlp ph2  ph2b  vdd 0 tgate wn=2u wp=8u  l=0.35u
+XL2I2 vlp vlp ph2  ph2b  vdd 0 tgate wn=2u wp=8u  l=0.35u
+XL2D1 vlp vlp ph2  ph2b  vdd 0 tgate wn=2u wp=8u  l=0.35u
+XL2D2 vlp vlp ph2  ph2b  vdd 0 tgate wn=2u wp=8u  l=0.35u
+XL2G1 vlp vlp ph2  ph2b  vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+XL2G2 vlp vlp ph2  ph2b  vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+XL2A1 vlp vlp ph2  ph2b  vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+XL2A2 vlp vlp ph2  ph2b  vdd 0 tgate wn=6u wp=18u l=0.35u ngp=2
+
+* CMFB switches of both OTAs, four on each phase in each OTA
+XC1A  vlp vlp ph1  ph1b  vdd 0 tgate wn=0.5u wp=1u l=0.35u
+XC1B  vlp vlp ph1  ph1b  vdd 0 tgate wn=0.5u wp=1u l=0.35u
+XC1C  vlp vlp ph1  ph1b  vdd 0 tgate wn=0.5u wp=1u l=0.35u
+XC1D  vlp vlp ph1  ph1b  vdd 0 tgate wn=0.5u wp=1u l=0.35u
+XC1E  vlp vlp ph1  ph1b  vdd 0 tgate wn=0.5u wp=1u l=0.35u
+XC1F  vlp vlp ph1  ph1b  vdd 0 tgate wn=0.5u wp=1u l=0.35u
+XC1G  vlp vlp ph1  ph1b  vdd 0 tgate wn=0.5u wp=1u l=0.35u
+XC1H  vlp vlp ph1  ph1b  vdd 0 tgate wn=0.5u wp=1u l=0.35u
+XC2A  vlp vlp ph2  ph2b  vdd 0 tgate wn=0.5u wp=1u l=0.35u
+XC2B  vlp vlp ph2  ph2b  vdd 0 tgate wn=0.5u wp=1u l=0.35u
+XC2C  vlp vlp ph2  ph2b  vdd 0 tgate wn=0.5u wp=1u l=0.35u
+XC2D  vlp vlp ph2  ph2b  vdd 0 tgate wn=0.5u wp=1u l=0.35u
+XC2E  vlp vlp ph2  ph2b  vdd 0 tgate wn=0.5u wp=1u l=0.35u
+XC2F  vlp vlp ph2  ph2b  vdd 0 tgate wn=0.5u wp=1u l=0.35u
+XC2G  vlp vlp ph2  ph2b  vdd 0 tgate wn=0.5u wp=1u l=0.35u
+XC2H  vlp vlp ph2  ph2b  vdd 0 tgate wn=0.5u wp=1u l=0.35u
+
+* early phases, right plates of int1 and int2
+XR1A  vrp vrp ph1e ph1eb vdd 0 tgate wn=4u wp=8u  l=0.35u
+XR1B  vrp vrp ph1e ph1eb vdd 0 tgate wn=4u wp=8u  l=0.35u
+XR1C  vrp vrp ph1e ph1eb vdd 0 tgate wn=4u wp=8u  l=0.35u
+XR1D  vrp vrp ph1e ph1eb vdd 0 tgate wn=4u wp=8u  l=0.35u
+XR2A  vrp vrp ph2e ph2eb vdd 0 tgate wn=4u wp=8u  l=0.35u
+XR2B  vrp vrp ph2e ph2eb vdd 0 tgate wn=4u wp=8u  l=0.35u
+XR2C  vrp vrp ph2e ph2eb vdd 0 tgate wn=4u wp=8u  l=0.35u
+XR2D  vrp vrp ph2e ph2eb vdd 0 tgate wn=4u wp=8u  l=0.35u
+
+* wiring across the macro, about 400 um of Metal2 a phase
+CPH1   ph1   0 50f
+CPH1B  ph1b  0 50f
+CPH2   ph2   0 50f
+CPH2B  ph2b  0 50f
+CPH1E  ph1e  0 50f
+CPH1EB ph1eb 0 50f
+CPH2E  ph2e  0 50f
+CPH2EB ph2eb 0 50f
 
 * ------------------------------------------------------------------------------
 * Input: -200 mV, +1 mV, +200 mV, -1 mV, one clock each
@@ -196,11 +251,39 @@ let edges[11] = ph1e_rise - tb
 let edges[12] = ph1b_fall - tb
 let edges[13] = ph1eb_fall - tb
 
+* Early lead: the early phase has fully opened its right-plate switch (10 %
+* of VDD, complement at 90 %) before the late phase starts to open the left
+* plate (90 %, complement at 10 %). That keeps the sampling bottom-plate.
+let v10 = 0.1*vsup
+let v90 = 0.9*vsup
+let leads = vector(4)
+let f1l = -1
+let f1e = -1
+let r1l = -1
+let r1e = -1
+let f2l = -1
+let f2e = -1
+let r2l = -1
+let r2e = -1
+meas tran f1l when v(ph1)=$&v90   fall=1 td=$&ta
+meas tran f1e when v(ph1e)=$&v10  fall=1 td=$&ta
+meas tran r1l when v(ph1b)=$&v10  rise=1 td=$&ta
+meas tran r1e when v(ph1eb)=$&v90 rise=1 td=$&ta
+meas tran f2l when v(ph2)=$&v90   fall=1 td=$&tb
+meas tran f2e when v(ph2e)=$&v10  fall=1 td=$&tb
+meas tran r2l when v(ph2b)=$&v10  rise=1 td=$&tb
+meas tran r2e when v(ph2eb)=$&v90 rise=1 td=$&tb
+let leads[0] = f1l - f1e
+let leads[1] = r1l - r1e
+let leads[2] = f2l - f2e
+let leads[3] = r2l - r2e
+let lead_edges_ok = (f1l gt 0) & (f1e gt 0) & (r1l gt 0) & (r1e gt 0) & (f2l gt 0) & (f2e gt 0) & (r2l gt 0) & (r2e gt 0)
+
 let nonoverlap = -1000
 let deadtime   = 1000
 let early      = -1000
 let early_rise = -1000
-if (vh > 0.5) & (vecmin(edges) > 0)
+if (vh > 0.5) & (vecmin(edges) > 0) & lead_edges_ok
   let gaps = vector(4)
   let gaps[0] = ph2_rise - ph1_fall
   let gaps[1] = ph1_rise - ph2_fall
@@ -216,9 +299,6 @@ if (vh > 0.5) & (vecmin(edges) > 0)
     let nonoverlap = vecmin(early_gaps)*1e9
   end
   let deadtime = vecmax(gaps)*1e9
-  let leads = vector(2)
-  let leads[0] = ph1_fall - ph1e_fall
-  let leads[1] = ph2_fall - ph2e_fall
   let early = vecmin(leads)*1e9
   let lags = vector(2)
   let lags[0] = ph1e_rise - ph1_rise

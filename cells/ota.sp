@@ -122,18 +122,4 @@ xs2an_  san PH2B OUTN VDD sg13_lv_pmos w=1u l=0.35u ng=1
 xs2bn   sbn PH2 cmc VSS sg13_lv_nmos w=0.5u l=0.35u ng=1
 xs2bn_  sbn PH2B cmc VDD sg13_lv_pmos w=1u l=0.35u ng=1
 
-* ------------------------------------------------------------------------------
-* Estimated wire and bottom-plate capacitance
-* ------------------------------------------------------------------------------
-
-cwn1p   n1p VSS 10f                                          $ estimated
-cwn1n   n1n VSS 10f                                          $ estimated
-cwzp    zp VSS 80f                                           $ estimated, Cc bottom plate
-cwzn    zn VSS 80f                                           $ estimated, Cc bottom plate
-cwop    OUTP VSS 20f                                         $ estimated
-cwon    OUTN VSS 20f                                         $ estimated
-cwcmc   cmc VSS 10f                                          $ estimated, both bottom plates
-cwsbp   sbp VSS 5f                                           $ estimated
-cwsbn   sbn VSS 5f                                           $ estimated
-
 .ends ota

@@ -94,3 +94,66 @@ Each held for the plan.
 |     | -13.6 kHz returned code 32, which five    |          | for the capture code, and a code outside | procedure is not built yet                  |
 |     | pins read as 0.                           |          | 0 to 31 fails.                           | (pending: production_trim).                 |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+
+3 Review of the first landed design
+===================================
+
+The landed design was read whole, and short runs were made of the tone deck,
+the resonator ring, the OTA headroom and CMFB, settling and the latch. The
+circuit showed no fault. The findings R12 to R18 below concern what the checks
+could see and what they cost.
+
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| No. | Failing case                              | Severity | Fix taken                                | Covered by                                  |
++=====+===========================================+==========+==========================================+=============================================+
+| R12 | Every CI sample lies within +/-0.15 % at  | high     | Trim-step bench of its own with rows on  | trim_step (rows trim_bit_weight at tt and   |
+|     | 27 C, so the code stays 16 and no trim    |          | each bit's weight and on the span from   | trim_span at every corner).                 |
+|     | bit is ever exercised.                    |          | code 0 to code 31.                       |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R13 | The 224-bit tone bin is blind to g + 10 % | high     | The tone bench also prints the bin's     | tone (row tone_phase at every corner). The  |
+|     | (-0.34 dB), a 1 % leak and one more clock |          | phase against the ideal loop of the      | model's agreement rows come with the model  |
+|     | of latency (-0.51 dB).                    |          | phase table with the one-clock latency.  | (pending: model).                           |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R14 | The latch bench showed no glitch with a   | medium   | The tone run counts DOUT transitions     | tone (row tone_transitions at every         |
+|     | quantizer that put 23 of 164 transitions  |          | outside the 30 ns after each PH2 rise    | corner).                                    |
+|     | in phase 1 of the modulator run.          |          | and DP and DN transitions away from the  |                                             |
+|     |                                           |          | PH1 edges.                               |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R15 | PH2B carries about 0.61 pF of switch      | medium   | The latch bench loads every phase with   | latch (rows clock_nonoverlap,               |
+|     | gates but was loaded with 0.5 pF, and the |          | the real switch gates of int1, int2 and  | clock_deadtime and clock_early_lead at      |
+|     | early lead had no limit.                  |          | both CMFBs plus 50 fF of wiring. The     | every corner).                              |
+|     |                                           |          | early lead has a row of at least 1 ns.   |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R16 | CI used 473 CPU minutes, about 240        | high     | Large steps are kept off the phase edges | The CPU table that CI prints. A budget      |
+|     | minutes on two cores.                     |          | by a time-point grid, each bench runs    | still missed stands in signoff/pending      |
+|     |                                           |          | one integration setting with no          | (run_time) with its figure.                 |
+|     |                                           |          | fallback, checked against gear at        |                                             |
+|     |                                           |          | reltol 1e-4 (doc/failures.rst).          |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R17 | `make tone` exits 1 on a fresh machine    | high     | The main job plots whenever the tone run | Both commands of the README run in a fresh  |
+|     | because a model row is not measured yet,  |          | leaves its bitstream and fails when it   | clone by .ci/run and by hand.               |
+|     | and no plot is made.                      |          | leaves none.                             |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R18 | INT1 settles in 181.5 ns at ss_hot on the | medium   | Wiring capacitance budgeted before       | settle on the extracted OTA at every corner |
+|     | schematic, 9 % short of 200 ns, before    |          | drawing; the benches simulate the        | (row ota_settling).                         |
+|     | any wiring is added.                      |          | extracted OTA.                           |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+
+4 Review of the revised plan
+============================
+
+A reading of the revised plan and of the work that follows it gave the two
+findings below that concern this design. Its findings on the behavioural model
+and the production procedure are taken up with those parts.
+
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| No. | Failing case                              | Severity | Fix taken                                | Covered by                                  |
++=====+===========================================+==========+==========================================+=============================================+
+| R19 | Codes 0, 15, 16, 17 and 31 set bits 1 to  | high     | Codes 16, 17, 18, 20 and 24 are rung at  | trim_step (row trim_bit_weight), unit tests |
+|     | 3 together or not at all, so TRIM2 and    |          | tt, one bit alone on mid-code each, and  | of every swap of two pins, and one run with |
+|     | TRIM3 swapped pass unseen.                |          | each weight is held within 10 %.         | TRIM2 and TRIM3 swapped (doc/corners.rst).  |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R20 | With the benches on the extracted OTA, a  | high     | The fault patches cells/ota.sp and       | The fault entry in signoff/masbpres.toml,   |
+|     | Miller fault in the schematic alone       |          | layout/ota.py together and redraws; cmc  | caught by ota_phase_margin in the sign-off  |
+|     | moves nothing or breaks LVS.              |          | and every probed inner net is labelled.  | run.                                        |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
