@@ -3,7 +3,7 @@
 * latch.sp  quantizer decision, glitches and clock phase timing
 * ------------------------------------------------------------------------------
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 .param vsup = {vdd}
 .param per  = 549.45n
@@ -23,6 +23,11 @@ VCK   cksrc 0     PULSE(0 {vsup} {t0} 2n 2n {per/2-2n} {per})
 RCK   cksrc clk   100
 
 XCG   vddc 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clkgen
+
+* Time-point grid: corners every 1 ns over the 25 ns after each clock edge
+* become accepted time points, which keeps large steps off the phase edges.
+VGRID grid  0     PWL(0n 0 1n 1 2n 0 3n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0 11n 1 12n 0 13n 1 14n 0 15n 1 16n 0 17n 1 18n 0 19n 1 20n 0 21n 1 22n 0 23n 1 24n 0 25n 1 {per/2} 0) r=0 td={t0}
+RGRID grid  0     1k
 
 * ------------------------------------------------------------------------------
 * Phase loads: every switch gate of int1, int2 and both OTAs, plus wiring

@@ -505,10 +505,10 @@ end
 
 * differential output swing of OTA1 in phase 2, inputs swept open loop
 let vmid = hold[4]
-let vlo = vmid - 300u
-let vhi = vmid + 300u
+let vlo = vmid - 1.5m
+let vhi = vmid + 1.5m
 save a1p a1n s1p s1n
-dc vh1p $&vlo $&vhi 0.5u
+dc vh1p $&vlo $&vhi 1.5u
 let vod = v(a1p) - v(a1n)
 let vid = v(s1p) - v(s1n)
 let gd = deriv(vod)/deriv(vid)

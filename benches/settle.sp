@@ -3,7 +3,7 @@ masbpres settle: INT1 and INT2 settling on the largest steps
 * settle.sp  integrator settling on full-scale steps
 * ------------------------------------------------------------------------------
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .include cells/int1.sp
 .include cells/int2.sp
 
@@ -49,6 +49,11 @@ xbias  vdd 0 ibias iota1 iota2 iquant bias
 vclk   clk_s 0 pulse(0 {vdd} {tramp} 2n 2n {thalf-2n} {tclk})
 rclk   clk_s clk 100
 xclk   vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clkgen
+
+* Time-point grid: corners every 1 ns over the 25 ns after each clock edge
+* become accepted time points, which keeps large steps off the phase edges.
+vgrid  grid 0 pwl(0n 0 1n 1 2n 0 3n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0 11n 1 12n 0 13n 1 14n 0 15n 1 16n 0 17n 1 18n 0 19n 1 20n 0 21n 1 22n 0 23n 1 24n 0 25n 1 {thalf} 0) r=0 td={tramp}
+rgrid  grid 0 1k
 
 * ------------------------------------------------------------------------------
 * Held decisions

@@ -86,8 +86,8 @@ xmn2n   OUTN n1n VSS VSS sg13_lv_nmos w=10.8u l=1u ng=12     $ matched to xmn2p
 xmp2p   OUTP IBIAS VDD VDD sg13_lv_pmos w=72u l=1u ng=12     $ 60 uA, six references
 xmp2n   OUTN IBIAS VDD VDD sg13_lv_pmos w=72u l=1u ng=12     $ matched to xmp2p
 
-xrzp    n1p zp VSS rppd w=1u l=13u                           $ 3.4 kohm, LHP zero near the second pole
-xrzn    n1n zn VSS rppd w=1u l=13u                           $ matched to xrzp
+xrzp    n1p zp VSS rppd w=1u l=15u                           $ 3.9 kohm, LHP zero above the second pole, 62 deg at ff 125 C
+xrzn    n1n zn VSS rppd w=1u l=15u                           $ matched to xrzp
 xccp    OUTP zp cap_cmim w=31.5u l=31.5u                     $ 1.49 pF, GBW 27 MHz with gm1 0.26 mS
 xccn    OUTN zn cap_cmim w=31.5u l=31.5u                     $ matched to xccp
 

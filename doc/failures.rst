@@ -76,3 +76,64 @@ strobes 0 and +-50 uV, and counts transitions away from the strobe (row
 quant_glitches). Note that this bench, at its own time steps, gives no glitch
 with the old quantizer either; the whole-modulator run is what showed it.
 
+
+6 Layout notches at close vias
+==============================
+
+The first OTA layout failed DRC rule M2.b wherever two vias sat close on one
+track, because each via pad was wider than its track and left a notch between
+the pads. Tracks and spines are now drawn without pads.
+
+7 Latch-up spacing in long device rows
+======================================
+
+Long rows of the first layout had devices more than 20 um from a well or
+substrate tie (LU.a, LU.b). Ties are now placed inside the rows, and the sink
+stack is split at the centre.
+
+8 Held nodes of the OTA bench moved by gate leakage
+===================================================
+
+The first ota_alone bench held the summing nodes and the CMFB control node
+through 1 Gohm. Gate leakage then moved the summing nodes by 7 mV and cmc by
+17 mV away from the settled values. The holds are now 1 Mohm. The same bench
+printed a blank gain when a node was missing, so its results are now preset to
+failing values.
+
+9 Miller capacitors of the fault moved into the small-capacitor row
+===================================================================
+
+The first layout placed the Miller capacitors by their inner edges. Halved by
+the planted fault, their terminals moved into the row of the small capacitors
+and the faulty layout was no longer DRC-clean, which is a crash of the check
+and no catch. They are now placed by their outer edges.
+
+10 Steering pair mirrored instead of common-centroid
+====================================================
+
+The CM steering sinks xmkp and xmkn were first drawn mirrored about the axis.
+They now have stacks on both sides of the axis with a common centroid.
+
+11 Extracted OTA twice as slow as the schematic
+===============================================
+
+Magic extracts every finger of a kit MOS as a device of its own, 166 devices
+against 58 in the schematic, which doubled the CPU time of ota_ac (33 to 66 s at
+ff_cold) and of every bench with the OTA. layout/fingers.py merges fingers that
+share every net, width and length into one instance with m copies. A first
+version merged them into one device with ng fingers, which moved the phase
+margin at tt by 0.5 degrees (71.24 against 70.72), because the model treats a
+multi-finger device differently from separate fingers. The m form reproduces the
+per-finger netlist's ota_ac figures at tt to every printed digit (gain
+79.2294 dB, phase margins 70.715, 85.1994 and 81.8662 degrees) at 32.6 CPU s
+against 69.8.
+
+12 Quantizer offset depended on the time steps
+==============================================
+
+The first offset bench ran gear at reltol 1e-3 with no time-point grid. At tt
+one of six mismatch samples read 14.09 mV, and at ss_cold one sample stopped
+with a time step of 1.25e-20 s 8.8 ns after the first clock edge. With a grid
+of time points every 1 ns over the 25 ns after each clock edge the tt sample
+reads 1.91 mV, and all six samples lie within one bisection step (0.0625 mV) of
+the same bench at reltol 1e-4. The bench keeps reltol 1e-3 with the grid.

@@ -94,7 +94,7 @@ for side, out in (('p', 'OUTP'), ('n', 'OUTN')):
         DEVICES[f'x{name}{side}_'] = ('p', 1, 0.35, a + side, clk + 'B', b, 'VDD')
 
 RESISTORS = {'xrzp': ('n1p', 'zp'), 'xrzn': ('n1n', 'zn')}
-RES_W, RES_L = 1, 13
+RES_W, RES_L = 1, 15
 
 # name: top plate, bottom plate, side (um)
 CAPACITORS = {
