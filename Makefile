@@ -57,8 +57,9 @@ $(EXTRACTED): build/gds/ota.gds cells/ota.sp layout/fingers.py signoff/ota.toml 
 	$(PYTHON) layout/fingers.py build/extracted/ota.spice --out $@
 
 # A planted fault patches layout/ota.py in a copy whose build files need not be
-# older than the patch, so these two redraw whatever the time stamps say.
-gds: | venv
+# older than the patch, so these two redraw whatever the time stamps say. They
+# use the venv that the copy already holds.
+gds:
 	$(PYTHON) layout/ota.py --out build/gds/ota.gds --pcells build/pcells
 
 redraw: gds

@@ -23,7 +23,7 @@ def main():
     text = batch.compose((ROOT / "benches" / "startup.sp").read_text(),
                          os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT)
     try:
-        log = batch.run(text, folder, "startup", batch.TIGHT)
+        log = batch.run(text, folder, "startup")
     finally:
         (folder / "cpu_seconds.txt").write_text(f"{batch.cpu_seconds():.2f}\n")
     values = [m.group(1) for m in map(FIGURE.match, log.splitlines()) if m]

@@ -5,8 +5,12 @@ masbpres startup: CMFB from power-up and from either rail
 .include cells/int1.sp
 .include cells/int2.sp
 
-* benches/startup.py puts the .options line here, as for the tone bench
-* integration settings
+* integration setting, one for every corner
+* Gear at reltol 1e-4 keeps the steps at the internal phase edges near 50 ps.
+* A larger step into an edge gives a NaN in the PSP model that no retry
+* recovers from, and every looser setting tried, with or without a grid of
+* breakpoints over the edges, stopped that way at some corner.
+.options method=gear reltol=1e-4 rshunt=1e12 num_threads=1
 
 .param tclk   = {1/1.82e6}
 .param tramp  = 1u

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# tone.py  tone run on transistors, bin and power
+# tone.py  tone run on transistors, bin, phase, power and glitches
 # ------------------------------------------------------------------------------
-"""Run benches/tone.sp at the corner and print tone_error_db and power_mw."""
+"""Run benches/tone.sp at the corner and print its figures."""
 
 import os
 import pathlib
@@ -11,10 +11,24 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from masbpres import batch, measure  # noqa: E402
+from masbpres import batch, ideal_loop, measure  # noqa: E402
 
 FIRST, LAST = 33, 256
 IDEAL = 0.5
+COLUMNS = ["v(dout)", "i(vvdd)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.dp)", "v(xdut.dn)",
+           "v(inp_s)", "v(inn_s)"]
+
+
+def ideal_phase(time, columns):
+    """Phase of the fs/4 bin of the ideal loop driven with the deck's own input.
+
+    U[n] is read where phase 1 of clock n ends, when CIN is sampled.
+    """
+    instants = [measure.clock_start(n) + measure.PERIOD / 2 for n in range(1, LAST + 1)]
+    inputs = (measure.sample_at(time, columns["v(inp_s)"], instants)
+              - measure.sample_at(time, columns["v(inn_s)"], instants))
+    bits = ideal_loop.bits(inputs)[FIRST - 1:LAST]
+    return measure.bin_phase_deg(bits)
 
 
 def main():
@@ -23,18 +37,36 @@ def main():
     text = batch.compose((ROOT / "benches" / "tone.sp").read_text(),
                          os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT)
     try:
-        batch.run(text, folder, "tone", batch.TIGHT)
+        batch.run(text, folder, "tone")
     finally:
         (folder / "cpu_seconds.txt").write_text(f"{batch.cpu_seconds():.2f}\n")
 
-    time, columns = measure.read_wrdata(folder / "tone_wave.txt", ["v(dout)", "i(vvdd)"])
+    time, columns = measure.read_wrdata(folder / "tone_wave.txt", COLUMNS)
+    begin, end = measure.clock_start(FIRST), measure.clock_start(LAST + 1)
+
+    # bin and phase against the ideal loop
     bits = measure.sample_bits(time, columns["v(dout)"], FIRST, LAST, vdd)
     error = measure.tone_error_db(bits, IDEAL)
-    power = measure.average_power(time, -columns["i(vvdd)"], vdd,
-                                  measure.clock_start(FIRST), measure.clock_start(LAST + 1))
-    (folder / "tone_bits.txt").write_text("".join("1" if b > 0 else "0" for b in bits) + "\n")
+    phase = measure.bin_phase_deg(bits)
+    phase_error = measure.wrap_degrees(phase - ideal_phase(time, columns))
+
+    # supply power over the tone window
+    power = measure.average_power(time, -columns["i(vvdd)"], vdd, begin, end)
+
+    # transitions away from their phases
+    stray = measure.stray_transitions(time, columns["v(dout)"], columns["v(xdut.ph1)"],
+                                      columns["v(xdut.ph2)"], columns["v(xdut.dp)"],
+                                      columns["v(xdut.dn)"], vdd, begin, end)
+
     print(f"tone_error_db = {error:.4f}")
+    print(f"phase_deg = {phase:.2f}")
+    print(f"phase_error_deg = {phase_error:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"stray_dout = {stray['dout']}")
+    print(f"stray_dp = {stray['dp']}")
+    print(f"stray_dn = {stray['dn']}")
+    print(f"stray_transitions = {sum(stray.values())}")
+    (folder / "tone_bits.txt").write_text("".join("1" if b > 0 else "0" for b in bits) + "\n")
 
 
 if __name__ == "__main__":

@@ -6,9 +6,12 @@ masbpres tone: 455 kHz at -6 dBFS from power-up
 .include cells/int2.sp
 .include cells/masbpres.sp
 
-* benches/tone.py puts the .options line here, tightening it when the time
-* step collapses
-* integration settings
+* integration setting, one for every corner
+* Gear at reltol 1e-4 keeps the steps at the internal phase edges near 50 ps.
+* A larger step into an edge gives a NaN in the PSP model that no retry
+* recovers from, and every looser setting tried, with or without a grid of
+* breakpoints over the edges, stopped that way at some corner.
+.options method=gear reltol=1e-4 rshunt=1e12 num_threads=1
 
 .param tclk   = {1/1.82e6}
 .param tramp  = 1u
@@ -57,10 +60,10 @@ xdut vdd 0 inp inn vrefp vrefn vcm vcmi ibias clk trim4 trim3 trim2 trim1 trim0 
 cout dout 0 50f
 
 .control
-save v(dout) i(vvdd)
+save v(dout) i(vvdd) v(xdut.ph1) v(xdut.ph2) v(xdut.dp) v(xdut.dn) v(inp_s) v(inn_s)
 tran 20n $&tstop
 set wr_singlescale
 set wr_vecnames
-wrdata tone_wave.txt v(dout) i(vvdd)
+wrdata tone_wave.txt v(dout) i(vvdd) v(xdut.ph1) v(xdut.ph2) v(xdut.dp) v(xdut.dn) v(inp_s) v(inn_s)
 .endc
 .end

@@ -137,3 +137,104 @@ with a time step of 1.25e-20 s 8.8 ns after the first clock edge. With a grid
 of time points every 1 ns over the 25 ns after each clock edge the tt sample
 reads 1.91 mV, and all six samples lie within one bisection step (0.0625 mV) of
 the same bench at reltol 1e-4. The bench keeps reltol 1e-3 with the grid.
+
+13 Latch bench stopped at a passive crossing
+============================================
+
+At ss with bcs passives, 1.14 V and 125 C, the latch bench (gear at reltol
+1e-4, 1 ns step limit) stopped with a time step of 1.25e-21 s at 4.69 us, in
+phase 1 of clock 7 while the input swung back from 0.2 V. The latch and settle
+benches now carry the same time-point grid as the offset bench, and run gear at
+reltol 1e-3. Against gear at reltol 1e-4 the latch figures at ff_cold moved by
+at most 0.05 ns (non-overlap 4.032 against 4.043 ns, early lead 3.679 against
+3.726 ns, decision 0.574 against 0.582 ns), and settling at tt and ss_hot by at
+most 0.05 ns (185.31 against 185.28 ns, 138.90 against 138.85 ns). The CPU time
+fell from 47 to 60 s to 33 to 36 s for settle and from 50 to 35 s for latch.
+
+14 Phase margin below 60 degrees with ff transistors at 125 C
+=============================================================
+
+The crossing runs gave the extracted first-integrator OTA 59.33 degrees at ff,
+1.26 V and 125 C and 59.96 degrees at 1.14 V, in the holding state, against
+70.7 degrees at tt. The cause was not analysed beyond a sweep of the nulling
+resistors (13, 15 and 17 um gave 59.3, 62.4 and 65.4 degrees at 1.26 V). They
+are now 15 um long (3.9 kohm), which gives 62.40 and 63.00 degrees there. The price is settling: INT1 at ss_hot went from 180.1 to
+185.3 ns and INT2 from 169.1 to 178.7 ns. The case is kept as the row
+ota_phase_margin_ff_hot. In the same runs the output-swing sweep of ota_ac
+(+-300 uV) was too narrow for the 66 dB of gain at ff and 125 C and voided the
+run, so it now sweeps +-1.5 mV.
+
+15 Whole-modulator benches kept collapsing at looser settings
+=============================================================
+
+The tone and start-up benches dropped the fallback ladder for one setting
+each, and nine settings were tried on the tone deck. Every setting looser than
+gear at reltol 1e-4 stopped at some corner with the NaN of a large step into
+an internal edge, which ngspice reports on node vcm. The table lists the
+attempts.
+
+== ============================================================== ==================================================
+No Setting                                                         Result
+== ============================================================== ==================================================
+1  gear 1e-3, chgtol 1e-13, abstol 1e-10, vntol 1e-5, 1 ns grid    tt stopped at clock 65, at the PH2 rise
+2  as 1, grid every 0.5 ns from 8.5 to 19 ns                       tt ran (645.8 CPU s); ff_cold stopped in the ramp
+3  gear 1e-3, chgtol 1e-13, 1 ns grid                              ff_cold, ss_cold past 100 clocks, not finished
+4  gear 1e-3, chgtol 1e-12, 1 ns grid                              tt stopped at clock 65, at the PH2 rise
+5  as 4 with the 0.5 ns window                                     ss_cold stopped in clock 2, ff_cold in clock 177
+6  gear 1e-3, chgtol 1e-13, 0.5 ns window                          tt stopped at clock 26, ff_cold in clock 1
+7  gear 1e-3, 1 ns grid, extracted OTA                             ss_cold and ff_cold stopped in the supply ramp
+8  as 7 with a 1 ns grid through the ramp                          ss_cold stopped at 0.662 us, in the ramp
+9  gear 1e-4, no grid                                              every corner ran
+== ============================================================== ==================================================
+
+Loosening vntol or abstol doubled the Newton iterations and brought the
+collapse forward. Loosening chgtol let large steps land on the strobe. The
+grid did not prevent the collapse in the supply ramp once the OTA was the
+extracted one. Both benches therefore run gear at reltol 1e-4 with no grid and
+no fallback, and a collapse fails the bench. With the extracted OTA that costs
+22 to 25 CPU minutes a tone corner against the budget of 8, and 6.4 to 7.9 a
+start-up corner against 2, so the run-time budget stays open. Gear at reltol
+5e-4 gave the same bits at tt at 20 % less CPU time but was not run at every
+corner. Even gear at reltol 1e-4 is not immune: one of three mismatch seeds
+of the start-up bench at ss_cold stopped in the supply ramp.
+
+16 Trim codes never reached the circuit
+=======================================
+
+The first trim bench set the five trim bits with one alterparam line. ngspice
+takes one parameter a line, so only t0 changed: its code 15 was code 17, and
+codes 0 and 31 rang codes 16 and 17. CI never showed it, because every sample
+stayed at code 16. The ring now sets one parameter a line and, after each
+ring, checks that the supply and all five trim pins sit at the asked levels.
+The same bench also ran ngspice threaded, because its deck had no num_threads
+line (114 CPU s in 76 s of wall time), and a deck that failed to load left the
+session running with no circuit. Both are mended.
+
+17 Resonator ring over its CPU budget
+=====================================
+
+A ring took 100 to 420 CPU s through a ladder of settings. It now runs one
+setting (gear at reltol 1e-3, chgtol 1e-13, steps of at most 10 ns, a 1 ns
+time-point grid over the 24 ns after each clock edge and a 5 ns grid over the
+supply ramp) and fits clocks 8 to 15 of a 16-clock ring. Twenty settings were
+tried. Fitting from clock 3 was biased by about 0.005 % with mismatch, because
+the output common mode settles from the rail over about 10 clocks. Steps of
+20 ns in the settling tail moved g at ss_hot by 0.01 %. A 2 ns grid stopped on
+the NaN at ff_cold (1.1 ns after the first CLK fall) and a ring without the
+ramp grid stopped at ss_cold in the supply ramp. The table lists the error of
+g from gear at reltol 1e-4 and the difference of the kept setting from it, both
+in % of g.
+
+====== ==== ========== ================
+Corner Code gear 1e-4  kept, difference
+====== ==== ========== ================
+tt     16   -0.03621   +0.0108
+tt     17   +0.26339   +0.0120
+tt     0    -4.82671   +0.0086
+tt     31   +4.45577   +0.0158
+ss_hot 16   -0.09359   +0.0004
+ss_hot 31   +4.37096   -0.0014
+====== ==== ========== ================
+
+At tt that is outside the 0.005 % asked, and a ring costs 25 to 39 CPU s on a
+loaded machine against 30. Both stay open in signoff/pending (run_time).

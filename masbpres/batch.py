@@ -1,14 +1,7 @@
 # ------------------------------------------------------------------------------
-# batch.py  ngspice batch runs with an integration-setting ladder
+# batch.py  ngspice batch runs with one integration setting
 # ------------------------------------------------------------------------------
-"""Run a deck in ngspice batch mode, and again with tighter settings when the
-transient collapses its time step.
-
-Long transients of the switched-capacitor loop stop now and then with
-"timestep too small", and the same deck does not always stop at the same
-place from one run to the next. Each attempt is logged, and the run fails
-when every setting of the ladder fails.
-"""
+"""Run a deck in ngspice batch mode with the integration setting the deck names."""
 
 import os
 import pathlib
@@ -16,19 +9,6 @@ import resource
 import shutil
 import subprocess
 
-LADDER = [
-    "method=gear reltol=2e-3 rshunt=1e12",
-    "method=gear reltol=1e-3 rshunt=1e12",
-    "method=gear reltol=1e-4 rshunt=1e12",
-]
-
-# The whole modulator over 256 clocks collapsed at both looser settings at tt
-# and ss_hot, always 10 to 16 ns after a phase began, so its runs start tight.
-TIGHT = [
-    "method=gear reltol=1e-4 rshunt=1e12",
-    "method=gear reltol=5e-5 rshunt=1e12",
-]
-OPTIONS_MARK = "* integration settings"
 COLLAPSE = "timestep too small"
 
 
@@ -52,31 +32,30 @@ def compose(body, header, netlist, root):
             line = f".include {root}/{line.split(None, 1)[1]}"
         out.append(line.replace("$ROOT", str(root)))
     text = "\n".join(out) + "\n"
-    if OPTIONS_MARK not in text:
-        raise BatchError(f"bench deck has no '{OPTIONS_MARK}' line")
+    if not any(line.lower().startswith(".options") and "method=" in line.lower()
+               for line in out):
+        raise BatchError("bench deck names no integration method in its .options line")
     return text
 
 
-def run(text, folder, name="run", ladder=LADDER):
-    """Run the deck through a ladder of settings; returns the log of the attempt that passed."""
+def run(text, folder, name="run"):
+    """Run the deck once; a collapsed time step or any ngspice error fails the run."""
     folder = pathlib.Path(folder)
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     shutil.copyfile(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     if shutil.which("ngspice") is None:
         raise BatchError("ngspice is not on PATH")
     env = dict(os.environ, PDK="ihp-sg13g2")
-    for attempt, options in enumerate(ladder, 1):
-        deck = folder / f"{name}_{attempt}.sp"
-        deck.write_text(text.replace(OPTIONS_MARK, f".options {options} num_threads=1\n{OPTIONS_MARK}", 1))
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                                capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (folder / f"{name}_{attempt}.log").write_text(log)
-        lower = log.lower()
-        if COLLAPSE in lower:
-            print(f"{deck.name}: time step collapsed with {options}", flush=True)
-            continue
-        if result.returncode != 0 or "error" in lower.replace("error_", ""):
-            raise BatchError(f"ngspice failed on {deck.name}; see {name}_{attempt}.log")
-        return log
-    raise BatchError(f"every integration setting collapsed on {name}")
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    lower = log.lower()
+    if COLLAPSE in lower:
+        where = [line.strip() for line in log.splitlines() if COLLAPSE in line.lower()]
+        raise BatchError(f"time step collapsed on {deck.name} ({where[0]}); see {name}.log")
+    if result.returncode != 0 or "error" in lower.replace("error_", ""):
+        raise BatchError(f"ngspice failed on {deck.name}; see {name}.log")
+    return log

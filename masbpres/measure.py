@@ -117,3 +117,163 @@ def average_power(time, current, vdd, begin, end):
     grid = np.concatenate(([begin], time[inside], [end]))
     values = np.interp(grid, time, current)
     return vdd * np.trapezoid(values, grid) / (end - begin)
+
+
+# ------------------------------------------------------------------------------
+# Tone phase
+# ------------------------------------------------------------------------------
+
+def bin_phase_deg(samples, cycles_per_sample=0.25):
+    """Phase of one DFT bin in degrees, sample 0 at phase 0 (a cosine reads 0)."""
+    samples = np.asarray(samples, dtype=float)
+    if len(samples) < 8 or not np.all(np.isfinite(samples)):
+        raise MeasureError("too few or non-finite samples for a single-bin phase")
+    if abs(len(samples) * cycles_per_sample - round(len(samples) * cycles_per_sample)) > 1e-9:
+        raise MeasureError("the record holds no whole number of tone cycles")
+    phases = np.exp(-2j * math.pi * cycles_per_sample * np.arange(len(samples)))
+    value = np.sum(samples * phases)
+    if abs(value) <= 1e-12 * len(samples):
+        raise MeasureError("no tone in the record, so its phase is undefined")
+    return math.degrees(math.atan2(value.imag, value.real))
+
+
+def wrap_degrees(angle):
+    """An angle folded into -180 to 180 degrees."""
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+def sample_at(time, volts, instants):
+    """A waveform read at given instants, which must lie inside it."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError(f"waveform ends at {time[-1]:.3e} s, before the last instant")
+    return np.interp(instants, time, volts)
+
+
+# ------------------------------------------------------------------------------
+# Transitions
+# ------------------------------------------------------------------------------
+
+LOW_BAND  = 0.25
+HIGH_BAND = 0.75
+
+
+def _crossing(time, volts, index, level):
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = volts[index - 1], volts[index]
+    if v1 == v0:
+        return t1
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def edges(time, volts, vdd, rising):
+    """Instants at which a clock crosses half the supply upwards or downwards."""
+    above = volts >= 0.5 * vdd
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0] + 1
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0] + 1
+    return np.array([_crossing(time, volts, i, 0.5 * vdd) for i in index])
+
+
+def departures(time, volts, vdd):
+    """Instants at which a logic signal leaves the band of its held level.
+
+    A full transition gives one departure, and so does a runt that turns back
+    before the far band.
+    """
+    low, high = LOW_BAND * vdd, HIGH_BAND * vdd
+    if np.any(volts < -0.3 * vdd) or np.any(volts > 1.3 * vdd):
+        raise MeasureError("logic signal runs far outside the supply")
+    if volts[0] <= low:
+        level = 0
+    elif volts[0] >= high:
+        level = 1
+    else:
+        raise MeasureError(f"logic signal at {volts[0]:.3f} V is no level at {time[0]:.3e} s")
+
+    found = []
+    away = False
+    for index in range(1, len(volts)):
+        value = volts[index]
+        if level == 0:
+            if not away and value > low:
+                found.append(_crossing(time, volts, index, low))
+                away = True
+            if value >= high:
+                level, away = 1, False
+            elif value <= low:
+                away = False
+        else:
+            if not away and value < high:
+                found.append(_crossing(time, volts, index, high))
+                away = True
+            if value <= low:
+                level, away = 0, False
+            elif value >= high:
+                away = False
+    return np.array(found)
+
+
+def outside_windows(instants, starts, before, after):
+    """How many instants lie farther than the window [start - before, start + after] from every start."""
+    starts = np.sort(np.asarray(starts, dtype=float))
+    count = 0
+    for instant in instants:
+        index = np.searchsorted(starts, instant + before, side="right") - 1
+        if index < 0 or instant > starts[index] + after:
+            count += 1
+    return count
+
+
+def window_slice(time, columns, begin, end):
+    """Samples from just before `begin` to just after `end`."""
+    if not (time[0] <= begin < end <= time[-1]):
+        raise MeasureError(f"window {begin:.3e} to {end:.3e} s is outside the waveform "
+                           f"({time[0]:.3e} to {time[-1]:.3e} s)")
+    first = max(int(np.searchsorted(time, begin, side="right")) - 1, 0)
+    last = min(int(np.searchsorted(time, end, side="left")) + 1, len(time))
+    return time[first:last], {name: values[first:last] for name, values in columns.items()}
+
+
+DOUT_LEAD     = 1e-9
+DOUT_WINDOW   = 30e-9
+SELECT_WINDOW = 10e-9
+
+
+def stray_transitions(time, dout, ph1, ph2, dp, dn, vdd, begin, end, period=PERIOD):
+    """Transitions of DOUT, DP and DN away from the instants where they may change.
+
+    DOUT may change within 30 ns after a PH2 rise, and DP and DN within 10 ns
+    either side of a PH1 edge. Edges are taken at half the supply, so DOUT may
+    also move in the 1 ns before, while PH2 is still rising. Returns the counts
+    by signal.
+    """
+    time = np.asarray(time, dtype=float)
+    signals = {"dout": dout, "ph1": ph1, "ph2": ph2, "dp": dp, "dn": dn}
+    for name, values in signals.items():
+        if len(values) != len(time) or not np.all(np.isfinite(values)):
+            raise MeasureError(f"waveform of {name} is garbled")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    time, signals = window_slice(time, signals, begin, end)
+
+    # phases, one PH2 rise and two PH1 edges a clock
+    clocks = int(round((end - begin) / period))
+    ph2_rises = edges(time, signals["ph2"], vdd, rising=True)
+    ph1_edges = np.sort(np.concatenate((edges(time, signals["ph1"], vdd, True),
+                                        edges(time, signals["ph1"], vdd, False))))
+    ph2_rises = ph2_rises[(ph2_rises >= begin) & (ph2_rises <= end)]
+    ph1_edges = ph1_edges[(ph1_edges >= begin) & (ph1_edges <= end)]
+    if len(ph2_rises) != clocks or len(ph1_edges) != 2 * clocks:
+        raise MeasureError(f"{len(ph2_rises)} PH2 rises and {len(ph1_edges)} PH1 edges "
+                           f"in {clocks} clocks")
+
+    counts = {}
+    for name, starts, before, after in (("dout", ph2_rises, DOUT_LEAD, DOUT_WINDOW),
+                                        ("dp", ph1_edges, SELECT_WINDOW, SELECT_WINDOW),
+                                        ("dn", ph1_edges, SELECT_WINDOW, SELECT_WINDOW)):
+        moves = departures(time, signals[name], vdd)
+        moves = moves[(moves >= begin) & (moves <= end)]
+        counts[name] = outside_windows(moves, starts, before, after)
+    return counts

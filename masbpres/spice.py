@@ -32,6 +32,8 @@ class Session:
             ["ngspice", "-p", str(deck)], cwd=self.folder, env=env, text=True, bufsize=1,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.command("echo started")
+        # fails with "no circuit loaded" when the deck did not load
+        self.command("option")
 
     def command(self, text):
         """Run control-language lines and return what ngspice printed."""
@@ -48,15 +50,16 @@ class Session:
             lines.append(line)
         output = "".join(lines)
         for fatal in ("simulation interrupted", "timestep too small", "no such vector",
-                      "error:", "cannot open", "aborted"):
+                      "error:", "cannot open", "aborted", "no such file", "no circuit loaded"):
             if fatal in output.lower():
                 raise SpiceError(f"ngspice reported '{fatal}':\n" + "".join(lines[-20:]))
         return output
 
     def close(self):
         try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
+            if self.process.poll() is None:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
             self.process.wait(timeout=60)
         finally:
             self.log.close()

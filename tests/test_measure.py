@@ -110,3 +110,166 @@ def test_missing_column_fails(tmp_path):
     path.write_text("time v(dout)\n0 0\n1e-9 1\n")
     with pytest.raises(MeasureError):
         measure.read_wrdata(path, ["i(vdd)"])
+
+
+# ------------------------------------------------------------------------------
+# Bin phase
+# ------------------------------------------------------------------------------
+
+def test_phase_of_cosine_and_sine():
+    n = np.arange(224)
+    assert measure.bin_phase_deg(np.cos(math.pi / 2 * n + 0.5)) == pytest.approx(math.degrees(0.5))
+    assert measure.bin_phase_deg(np.sin(math.pi / 2 * n)) == pytest.approx(-90.0)
+
+
+def test_phase_moves_90_degrees_a_sample():
+    n = np.arange(228)
+    samples = np.cos(math.pi / 2 * n + 0.2)
+    step = measure.bin_phase_deg(samples[1:225]) - measure.bin_phase_deg(samples[:224])
+    assert measure.wrap_degrees(step) == pytest.approx(90.0)
+
+
+def test_phase_without_tone_fails():
+    with pytest.raises(MeasureError):
+        measure.bin_phase_deg(np.ones(224))
+    with pytest.raises(MeasureError):
+        measure.bin_phase_deg([])
+
+
+def test_wrap_in_both_directions():
+    assert measure.wrap_degrees(190.0) == pytest.approx(-170.0)
+    assert measure.wrap_degrees(-190.0) == pytest.approx(170.0)
+    assert measure.wrap_degrees(-122.0 - 5.0) == pytest.approx(-127.0)
+
+
+# ------------------------------------------------------------------------------
+# Stray transitions
+# ------------------------------------------------------------------------------
+
+VDD = 1.2
+EDGE = 1e-9
+
+
+class Pwl:
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+
+    def step(self, when, level):
+        last = self.points[-1][1]
+        self.points += [(when, last), (when + EDGE, level)]
+
+
+def clocked(bits, first=33, late=None, select_glitch=None, end_clock=None):
+    """PH1, PH2, DOUT, DP and DN of a clean run over clocks first-1 to the end.
+
+    `late` moves the DOUT change of one clock 150 ns later, into phase 1.
+    """
+    ph1, ph2, dout, dp, dn = (Pwl(0.0) for _ in range(5))
+    clocks = range(first - 1, first + len(bits) + 1)
+    level = 0.0
+    bit_of = {first + i: b for i, b in enumerate(bits)}
+    for clock in clocks:
+        start = measure.clock_start(clock)
+        ph1.step(start + 4e-9, VDD)
+        if level > 0:
+            dp.step(start + 5e-9, VDD)
+            dp.step(start + T / 2 + 2e-9, 0.0)
+        else:
+            dn.step(start + 5e-9, VDD)
+            dn.step(start + T / 2 + 2e-9, 0.0)
+        ph1.step(start + T / 2 + 1e-9, 0.0)
+        ph2.step(start + T / 2 + 5e-9, VDD)
+        ph2.step(start + T + 1e-9, 0.0)
+        new = VDD if bit_of.get(clock, -1) > 0 else 0.0
+        if new != level:
+            delay = 150e-9 if clock == late else 15e-9
+            dout.step(start + T / 2 + 5e-9 + delay, new)
+            level = new
+    end = measure.clock_start(end_clock if end_clock else clocks[-1] + 1)
+    waves = [ph1, ph2, dout, dp, dn]
+    bump = [(0.0, 0.0)]
+    if select_glitch:
+        name, when, height = select_glitch
+        width = 3e-9
+        bump = [(0.0, 0.0), (when, 0.0), (when + EDGE, height), (when + EDGE + width, height),
+                (when + 2 * EDGE + width, 0.0)]
+    grid = np.unique(np.concatenate([[p[0] for p in w.points] for w in waves]
+                                    + [[p[0] for p in bump], [end]]))
+    grid = grid[grid <= end]
+    values = [np.interp(grid, *zip(*w.points)) for w in waves]
+    if select_glitch:
+        index = ["ph1", "ph2", "dout", "dp", "dn"].index(name)
+        toward = -1.0 if np.interp(when, grid, values[index]) > 0.5 * VDD else 1.0
+        values[index] = values[index] + toward * np.interp(grid, *zip(*bump))
+    return grid, values
+
+
+BITS = [1, -1, -1, 1, 1, 1, -1, 1, -1, -1] * 4
+
+
+def stray(grid, values, first=33, last=33 + len(BITS) - 1):
+    ph1, ph2, dout, dp, dn = values
+    return measure.stray_transitions(grid, dout, ph1, ph2, dp, dn, VDD,
+                                     measure.clock_start(first), measure.clock_start(last + 1))
+
+
+def test_clean_run_has_no_stray_transition():
+    assert stray(*clocked(BITS)) == {"dout": 0, "dp": 0, "dn": 0}
+
+
+def test_late_output_change_counts_once():
+    clock = 33 + 1
+    assert stray(*clocked(BITS, late=clock)) == {"dout": 1, "dp": 0, "dn": 0}
+
+
+@pytest.mark.parametrize("name", ["dout", "dp", "dn"])
+def test_glitch_in_phase_one_counts(name):
+    when = measure.clock_start(40) + 100e-9
+    counts = stray(*clocked(BITS, select_glitch=(name, when, 0.5 * VDD)))
+    assert counts[name] == 1
+    assert sum(counts.values()) == 1
+
+
+@pytest.mark.parametrize("name", ["dp", "dn"])
+def test_select_glitch_just_outside_the_window_counts(name):
+    when = measure.clock_start(40) + 4e-9 + 12e-9
+    assert stray(*clocked(BITS, select_glitch=(name, when, VDD)))[name] >= 1
+
+
+def test_small_ripple_is_not_a_transition():
+    when = measure.clock_start(40) + 100e-9
+    assert stray(*clocked(BITS, select_glitch=("dout", when, 0.1 * VDD)))["dout"] == 0
+
+
+def test_run_that_ends_early_fails():
+    grid, values = clocked(BITS, end_clock=50)
+    with pytest.raises(MeasureError):
+        stray(grid, values)
+
+
+def test_missing_clock_edges_fail():
+    grid, values = clocked(BITS)
+    ph1, ph2, dout, dp, dn = values
+    with pytest.raises(MeasureError):
+        stray(grid, [ph1, np.zeros_like(ph2), dout, dp, dn])
+
+
+def test_garbled_waveform_fails():
+    grid, values = clocked(BITS)
+    ph1, ph2, dout, dp, dn = values
+    broken = dout.copy()
+    broken[len(broken) // 2] = float("nan")
+    with pytest.raises(MeasureError):
+        stray(grid, [ph1, ph2, broken, dp, dn])
+    with pytest.raises(MeasureError):
+        stray(grid, [ph1, ph2, dout[:-5], dp, dn])
+    with pytest.raises(MeasureError):
+        stray(grid, [ph1, ph2, 0.5 * VDD * np.ones_like(dout), dp, dn])
+
+
+def test_output_change_before_the_strobe_counts():
+    grid, values = clocked(BITS)
+    ph1, ph2, dout, dp, dn = values
+    early = np.interp(grid + 17e-9, grid, dout)
+    counts = stray(grid, [ph1, ph2, early, dp, dn])
+    assert counts["dout"] == np.count_nonzero(np.diff(BITS)) + (BITS[0] > 0)

@@ -86,37 +86,63 @@ noise notch at 455 kHz is only roughly resolved. In-band SNDR is a figure of
 the behavioural model, which is not built yet.
 
 
-## 4 Use
+## 4 Layout
+
+The first-integrator OTA with its CMFB is drawn by layout/ota.py (gdstk, with
+the kit's PCells built at run time) in 78.2 um x 83.0 um, inside the
+80 um x 90 um budget. The input pair is common-centroid with dummies, and the
+two halves are symmetric about the vertical axis. The Miller capacitors lie
+over the transistors. `signoff run signoff/ota.toml` checks DRC, LVS and the
+extraction, and every bench of signoff/masbpres.toml simulates the extracted
+OTA (capacitance only) with its parallel fingers merged into copies by
+layout/fingers.py. The other blocks are simulated from their schematics with
+estimated wiring.
+
+![Layout of the OTA](doc/ota_layout.png)
+
+## 5 Use
 
 The project needs `signoff`, the sign-off command of this workplace, with
-ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
-everything that failed stands in `signoff/pending`.
+ngspice 45, KLayout, Magic and Netgen, and the IHP SG13G2 kit under
+`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`.
 
 Set-up and the main job (the modulator at typical: tone figure, power and the
 spectrum plot doc/tone_spectrum.png) are one command on a fresh machine:
 
     make tone
 
-The tests (Python environment, gm/ID tables, the unit tests, then
-`signoff run` whole on each configuration in signoff/, then a table of each
-bench's CPU time) are one command too:
+It runs `signoff sim` on the tone bench at tt and prints its rows. While the
+behavioural model is not built, the model agreement row is not measured, so
+`signoff sim` ends with status 1 and the job says so. The job fails when the
+tone run leaves no bitstream to plot.
+
+The tests (Python environment, gm/ID tables, the unit tests, the OTA layout
+and its extraction, then `signoff run` whole on each configuration in
+signoff/, then a table of each bench's CPU time) are one command too:
 
     make test
 
-`bash .ci/run` installs the system packages it needs and runs `make test`,
-then prints signoff/pending. The whole run takes about 70 minutes on 8 cores.
+`bash .ci/run` installs the system packages it needs, runs `make test`, prints
+the CPU time of every process of the run and then signoff/pending.
 
-## 5 Files
+Other targets are `make layout` (build/gds/ota.gds and the merged extraction)
+and `make crossings`, which runs each block's shortest bench at the corner
+crossings outside CI and writes doc/crossings_table.rst (doc/corners.rst).
+
+## 6 Files
 
 The table below lists where each part of the design is kept.
 
 | Path | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a block: tgate, clkgen, bias, ota, quant (leaf cells), int1, int2 and masbpres (parents) |
-| benches/ | ngspice decks and bench scripts: tone, ota_ac, settle, latch, startup, trim |
+| layout/ | The OTA layout script, the PCell builder and the finger merge of the extraction |
+| benches/ | ngspice decks and bench scripts: tone, ota_ac, settle, latch, offset, startup, trim, trim_step, ota_alone, and the crossing corners |
 | sizing/ | Device sweeps, gm/ID tables, output-conductance fit and switch sweep |
-| masbpres/ | Measurement code: bitstream and tone bin, power, ring fit, trim code choice |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| tests/ | Unit tests of the measurement and sizing code |
-| doc/ | Design review, design failures and plots |
+| masbpres/ | Measurement code: bitstream, tone bin and phase, ideal loop, transitions, power, ring and its fit, trim code choice and bit weights |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
+| tests/ | Unit tests, and the planted faults (tests/faults/) |
+| tools/ | CPU table, spectrum, layout picture and crossing table scripts |
+| doc/ | Design review, design failures, corners and mismatch, plots |
