@@ -124,11 +124,13 @@ could see and what they cost.
 |     | early lead had no limit.                  |          | both CMFBs plus 50 fF of wiring. The     | every corner).                              |
 |     |                                           |          | early lead has a row of at least 1 ns.   |                                             |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
-| R16 | CI used 473 CPU minutes, about 240        | high     | Large steps are kept off the phase edges | The CPU table that CI prints. A budget      |
-|     | minutes on two cores.                     |          | by a time-point grid, each bench runs    | still missed stands in signoff/pending      |
-|     |                                           |          | one integration setting with no          | (run_time) with its figure.                 |
-|     |                                           |          | fallback, checked against gear at        |                                             |
-|     |                                           |          | reltol 1e-4 (doc/failures.rst).          |                                             |
+| R16 | CI used 473 CPU minutes, about 240        | high     | One integration setting a bench, with no | The CPU table that CI prints. The budgets   |
+|     | minutes on two cores.                     |          | fallback. A time-point grid keeps large  | still missed stand in signoff/pending       |
+|     |                                           |          | steps off the phase edges in the latch,  | (run_time) with their figures.              |
+|     |                                           |          | settle, offset and ring benches. Tone    |                                             |
+|     |                                           |          | and start-up keep gear at reltol 1e-4,   |                                             |
+|     |                                           |          | because every looser setting collapsed   |                                             |
+|     |                                           |          | (doc/failures.rst).                      |                                             |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
 | R17 | `make tone` exits 1 on a fresh machine    | high     | The main job plots whenever the tone run | Both commands of the README run in a fresh  |
 |     | because a model row is not measured yet,  |          | leaves its bitstream and fails when it   | clone by .ci/run and by hand.               |

@@ -16,6 +16,7 @@ CORNERS = ["ff_hot_low", "ff_hot_high", "ss_hot_bcs", "ff_cold_wcs"]
 
 
 def limits():
+    """{row: (text of the limit, unit, min or None, max or None)}"""
     found = {}
     for name in CONFIGS:
         for row in tomllib.loads((ROOT / name).read_text()).get("spec", []):
@@ -24,8 +25,21 @@ def limits():
                 parts.append(f">= {row['min']:g}")
             if "max" in row:
                 parts.append(f"<= {row['max']:g}")
-            found[row["name"]] = (" and ".join(parts) or "none", row.get("unit", ""))
+            found[row["name"]] = (" and ".join(parts) or "none", row.get("unit", ""),
+                                  row.get("min"), row.get("max"))
     return found
+
+
+def worst(values, low, high):
+    """The value nearest to failing its limit; the range where there is none."""
+    if low is None and high is None:
+        return f"{min(values):g} to {max(values):g}" if len(values) > 1 else f"{values[0]:g}"
+    if low is None:
+        return f"{max(values):g}"
+    if high is None:
+        return f"{min(values):g}"
+    middle = (low + high) / 2
+    return f"{max(values, key=lambda value: abs(value - middle)):g}"
 
 
 def collect(folder, benches):
@@ -37,8 +51,12 @@ def collect(folder, benches):
             continue
         with open(path) as handle:
             for record in csv.DictReader(handle):
-                corner = record["where"].split()[0]
-                table.setdefault(record["row"], {})[corner] = record["value"]
+                # A row with its own temperature or supply (at = ...) is not run
+                # at the crossing's conditions, so it is left out.
+                if len(record["where"].split()) != 1:
+                    continue
+                corner = record["where"]
+                table.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
     return table, missing
 
 
@@ -46,13 +64,14 @@ def render(table, bounds, missing):
     header = ["Row", *CORNERS, "Limit"]
     lines = [header]
     for row in sorted(table):
-        limit, unit = bounds.get(row, ("none", ""))
-        cells = [table[row].get(corner, "no value") for corner in CORNERS]
+        limit, unit, low, high = bounds.get(row, ("none", "", None, None))
+        cells = [worst(table[row][corner], low, high) if corner in table[row] else "no value"
+                 for corner in CORNERS]
         lines.append([f"{row} ({unit})" if unit else row, *cells, limit])
     widths = [max(len(line[i]) for line in lines) for i in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
-    out = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
-    out += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)) for line in lines[1:]]
+    out = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    out += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines[1:]]
     out.append(rule)
     if missing:
         out += ["", "No values were written by: " + ", ".join(missing) + "."]
