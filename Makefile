@@ -15,7 +15,7 @@ EXTRACTED := build/extracted/ota_fingers.spice
 # Bench scripts run as python3 under signoff, so the venv leads the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv tables layout gds redraw tone unit signoff test cpu crossings clean
+.PHONY: all venv tables layout gds redraw tone unit signoff test cpu crossings long_tone trim_accuracy schematic_ota plots clean
 
 all: tables
 
@@ -70,12 +70,10 @@ redraw: gds
 # Main job: the modulator at typical
 # ------------------------------------------------------------------------------
 
-# signoff sim exits 1 while a row of the tone bench is not measured yet (the
-# model agreement), so its status is shown and the job fails only when the run
-# left no bitstream to plot.
+# The tone run at typical, with the model on the same stimulus, and the
+# spectrum of its bits.
 tone: tables layout
-	@signoff sim signoff/masbpres.toml tone --corner tt --out $(TONE_RUN) || \
-	  echo "note: signoff sim ended with status $$?; its rows are listed above"
+	signoff sim signoff/masbpres.toml tone --corner tt --out $(TONE_RUN)
 	$(PYTHON) tools/plot_tone.py $(TONE_RUN)/spec/tone/tt --out doc/tone_spectrum.png --label ", tt"
 
 # ------------------------------------------------------------------------------
@@ -110,6 +108,41 @@ crossings: tables layout
 	  echo "$$bench: signoff sim status $$? (build/crossings/$$bench.log)"; \
 	done
 	$(PYTHON) tools/crossings_table.py build/crossings $(CROSSING_BENCHES) > doc/crossings_table.rst
+
+# ------------------------------------------------------------------------------
+# Model against long transistor runs, outside CI
+# ------------------------------------------------------------------------------
+
+# Four records of 2,048 clocks at tt and -3 dBFS, one a tone phase, in
+# parallel, compared on the in-band noise with the noiseless model whose
+# coefficients the model bench takes from block runs at tt.
+long_tone: tables layout
+	@mkdir -p build/long
+	signoff sim benches/long.toml tone_long --corner tt --out build/long/run
+	-signoff sim signoff/masbpres.toml model --corner tt --out build/long/model
+	$(PYTHON) tools/long_compare.py build/long/run/spec/tone_long/tt build/long/model/spec/model/tt
+
+# The OTA rows on the schematic OTA, beside the extracted ones of the sign-off
+# run in the datasheet.
+schematic_ota: tables
+	@mkdir -p build/schematic
+	-signoff sim benches/schematic.toml ota_ac --corner $(subst $(space),$(comma),$(CORNERS)) --out build/schematic/ota_ac
+	-signoff sim benches/schematic.toml settle --corner $(subst $(space),$(comma),$(CORNERS)) --out build/schematic/settle
+
+# ------------------------------------------------------------------------------
+# Production procedure accuracy and datasheet plots, outside CI
+# ------------------------------------------------------------------------------
+
+trim_accuracy: venv
+	@mkdir -p build/trim_accuracy
+	$(PYTHON) tools/trim_accuracy.py --out build/trim_accuracy/accuracy.json
+
+# The plots read the runs of `make signoff` (or of .ci/run) in build/signoff.
+SIGNOFF_RUN := build/signoff/masbpres/spec
+
+plots: venv
+	$(PYTHON) tools/plot_model.py $(SIGNOFF_RUN)/model/tt --out doc --label ", tt"
+	$(PYTHON) tools/plot_trim.py $(SIGNOFF_RUN)/trim_step --out doc/g_code.png
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # tone.py  tone run on transistors, bin, phase, power and glitches
 # ------------------------------------------------------------------------------
-"""Run benches/tone.sp at the corner and print its figures."""
+"""Run benches/tone.sp at the corner, then the model on the same stimulus."""
 
 import os
 import pathlib
@@ -11,7 +11,9 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from masbpres import batch, ideal_loop, measure  # noqa: E402
+from masbpres import batch, blockruns, ideal_loop, measure  # noqa: E402
+from masbpres.model import loop, parameters  # noqa: E402
+from masbpres.resonator import Resonator  # noqa: E402
 
 FIRST, LAST = 33, 256
 IDEAL = 0.5
@@ -19,21 +21,41 @@ COLUMNS = ["v(dout)", "i(vvdd)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.dp)", "v(
            "v(inp_s)", "v(inn_s)"]
 
 
-def ideal_phase(time, columns):
-    """Phase of the fs/4 bin of the ideal loop driven with the deck's own input.
-
-    U[n] is read where phase 1 of clock n ends, when CIN is sampled.
-    """
+def stimulus(time, columns):
+    """U[1..LAST], read where phase 1 of clock n ends, when CIN is sampled."""
     instants = [measure.clock_start(n) + measure.PERIOD / 2 for n in range(1, LAST + 1)]
-    inputs = (measure.sample_at(time, columns["v(inp_s)"], instants)
-              - measure.sample_at(time, columns["v(inn_s)"], instants))
-    bits = ideal_loop.bits(inputs)[FIRST - 1:LAST]
-    return measure.bin_phase_deg(bits)
+    return (measure.sample_at(time, columns["v(inp_s)"], instants)
+            - measure.sample_at(time, columns["v(inn_s)"], instants))
+
+
+def ideal_phase(inputs):
+    """Phase of the fs/4 bin of the ideal loop driven with the deck's own input."""
+    return measure.bin_phase_deg(ideal_loop.bits(inputs)[FIRST - 1:LAST])
+
+
+def model_bits(folder, temp, vdd, inputs):
+    """Bits of the behavioural model with coefficients from block runs at this corner.
+
+    The model runs without noise and offset, since the transient is noiseless
+    and the devices are nominal.
+    """
+    resonator = Resonator.from_environment()
+    try:
+        ring = resonator.ring(parameters.MID, temp, vdd, "model")
+    finally:
+        resonator.close()
+    blocks = blockruns.measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                               temp, vdd)
+    params = parameters.from_runs(blocks, ring.g_error, temp, offset=0.0, noisy=False,
+                                  source="block runs at the corner")
+    (folder / "model_parameters.txt").write_text(f"{params}\n")
+    return loop.run(params, inputs)[0][FIRST - 1:LAST]
 
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
     text = batch.compose((ROOT / "benches" / "tone.sp").read_text(),
                          os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT)
     try:
@@ -48,7 +70,8 @@ def main():
     bits = measure.sample_bits(time, columns["v(dout)"], FIRST, LAST, vdd)
     error = measure.tone_error_db(bits, IDEAL)
     phase = measure.bin_phase_deg(bits)
-    phase_error = measure.wrap_degrees(phase - ideal_phase(time, columns))
+    inputs = stimulus(time, columns)
+    phase_error = measure.wrap_degrees(phase - ideal_phase(inputs))
 
     # supply power over the tone window
     power = measure.average_power(time, -columns["i(vvdd)"], vdd, begin, end)
@@ -58,6 +81,14 @@ def main():
                                       columns["v(xdut.ph2)"], columns["v(xdut.dp)"],
                                       columns["v(xdut.dn)"], vdd, begin, end)
 
+    # model on the same stimulus
+    spice_cpu = batch.cpu_seconds()
+    model = model_bits(folder, temp, vdd, inputs)
+    model_error = measure.tone_error_db(model, IDEAL)
+    model_phase = measure.bin_phase_deg(model)
+    model_cpu = batch.cpu_seconds() - spice_cpu
+    (folder / "cpu_seconds.txt").write_text(f"{batch.cpu_seconds():.2f}\n")
+
     print(f"tone_error_db = {error:.4f}")
     print(f"phase_deg = {phase:.2f}")
     print(f"phase_error_deg = {phase_error:.2f}")
@@ -66,6 +97,11 @@ def main():
     print(f"stray_dp = {stray['dp']}")
     print(f"stray_dn = {stray['dn']}")
     print(f"stray_transitions = {sum(stray.values())}")
+    print(f"model_tone_error_db = {model_error:.4f}")
+    print(f"tone_delta_db = {model_error - error:.4f}")
+    print(f"model_phase_delta_deg = {measure.wrap_degrees(model_phase - phase):.2f}")
+    print(f"model_bits_differ = {int((model != bits).sum())}")
+    print(f"model_cpu_s = {model_cpu:.1f}")
     (folder / "tone_bits.txt").write_text("".join("1" if b > 0 else "0" for b in bits) + "\n")
 
 

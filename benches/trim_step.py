@@ -33,6 +33,7 @@ def main():
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         (folder / "cpu_seconds.txt").write_text(f"{used.ru_utime + used.ru_stime:.2f}\n")
 
+    (folder / "g_table.txt").write_text("".join(f"{code} {g_error:.8f}\n" for code, g_error in table.items()))
     for code, g_error in table.items():
         print(f"code {code:2d}  g error {g_error * 100:+.4f} %", file=sys.stderr)
     if corner == WEIGHT_CORNER:

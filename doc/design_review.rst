@@ -159,3 +159,30 @@ and the production procedure are taken up with those parts.
 |     | Miller fault in the schematic alone       |          | layout/ota.py together and redraws; cmc  | caught by ota_phase_margin in the sign-off  |
 |     | moves nothing or breaks LVS.              |          | and every probed inner net is labelled.  | run.                                        |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+
+5 Review of the model and the production procedure
+==================================================
+
+A reading of the plan for the behavioural model and the production procedure
+gave the three findings below.
+
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| No. | Failing case                              | Severity | Fix taken                                | Covered by                                  |
++=====+===========================================+==========+==========================================+=============================================+
+| R21 | The nominal part is about -0.04 % off at  | medium   | Two model parts with g about 4.2 % low   | Rows sndr_low_part and sndr_high_part of    |
+|     | 27 C and code 16, so the procedure keeps  |          | and high at 27 C are trimmed by the      | the model bench at every corner of the      |
+|     | code 16 at every corner and SNDR after    |          | procedure (codes near 30 and 2) and held | sign-off run.                               |
+|     | trim equals SNDR untrimmed. A slip in how |          | at 54 dB or more.                        |                                             |
+|     | a code becomes g moves no figure.         |          |                                          |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R22 | The trim bench rings only the codes that  | medium   | The procedure averages captures until    | tools/trim_accuracy.py (make trim_accuracy) |
+|     | an estimate within 0.025 % of g could     |          | its own error estimate is within         | over many model parts, and the tests of the |
+|     | return, but that accuracy is not checked. |          | 0.025 % of g, and its worst error over   | procedure (tests/test_production_trim.py).  |
+|     | A 0.05 % estimator sets a part one code   |          | many model parts is stated against the   |                                             |
+|     | off unseen.                               |          | model's true g.                          |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R23 | A 2,048-clock record leaves three noise   | low      | Four records of 2,048 clocks at tt and   | make long_tone (tools/long_compare.py),     |
+|     | bins in 450 to 460 kHz beside the tone,   |          | -3 dBFS with tone phases 0, 45, 90 and   | recorded in the datasheet, section 6.       |
+|     | too few to resolve a 3 dB margin.         |          | 135 degrees are pooled and compared with |                                             |
+|     |                                           |          | the model on the in-band noise.          |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+

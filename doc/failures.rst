@@ -238,3 +238,49 @@ ss_hot 31   +4.37096   -0.0014
 
 At tt that is outside the 0.005 % asked, and a ring costs 25 to 39 CPU s on a
 loaded machine against 30. Both stay open in signoff/pending (run_time).
+
+18 Long tone records collapsed at gear 5e-4
+===========================================
+
+The four 2,082-clock records of the tone_long bench (tt, -3 dBFS, tone phases
+0, 45, 90 and 135 degrees) were first run with gear at reltol 5e-4, which had
+finished 258 clocks at tt and ss_hot. All four stopped with 'timestep too
+small' and a NaN on the common-mode reference, at 144.1, 173.8, 233.2 and
+283.2 us, that is between clocks 260 and 515. A short run that finishes shows
+only that its own trajectory misses the NaN. The deck now keeps the tone
+bench's setting (gear at reltol 1e-4), at about 5 CPU s a clock, so the four
+records take about three hours on four cores and stay outside CI.
+
+19 Block-run noise deck settled in a wrong operating point
+==========================================================
+
+The first noise run of OTA1, held in its integrating state, had its noise
+source in series with the input gate, and the operating point settled with
+the input device in triode and its cascode off. The source now sits between
+the gate and the capacitors. Holding the summing nodes at fixed levels then
+railed the outputs, so the holds feed the differential output back as the
+ota_alone bench does, and the loop-gain injection opens that path too.
+
+20 Planted DAC fault refused by the block runs
+==============================================
+
+With the DAC capacitors drawn at twice their size, the block runs stopped
+instead of giving a figure: the random DAC pattern walked A to 0.625 V, past
+the 0.6 V swing, and the coefficient windows (0.2 to 0.3 for a) would have
+refused a_dac = 0.5 anyway. A refusal is no figure for the model to judge. The
+pattern now keeps the running sum of D within one step, and the windows are
+sanity bounds (0.05 to 1 for a, 0.5 to 8 for b, 0.25 to 4 for g1, 0.9 to 1.01
+for p). The faulty copy then gave a_dac = 0.4998 at tt.
+
+21 Idle captures with long runs and a biased notch fit
+======================================================
+
+An idle dither spread out to 450 kHz left constant runs of over 1,000 clocks
+in the leaky model, and the dither at half its level left runs of 500 to
+1,500. The dither is now 0.2 VREF rms confined to 40 to 100 kHz either side of
+fs/4, and healthy streams peak at about 230 clocks against the limit of 512.
+The idle loop also makes tones and a shoulder within a few hundred hertz of
+fs/4 wherever the notch sits, which pulled a plain notch fit 100 to 270 Hz off
+the true notch. The search and the fit leave out 400 Hz either side of fs/4,
+and the remaining bias of about 15 Hz is carried as a 20 Hz term of the
+procedure's error estimate.

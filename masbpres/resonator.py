@@ -51,6 +51,24 @@ class RingSetupError(Exception):
     pass
 
 
+# Supply, references and bias of the bench environment, ramped together; the
+# block runs share them.
+ENVIRONMENT = """\
+vvdd  vdd    0 pwl(0 0 {tramp} {vsup})
+vcm   vcm_s  0 pwl(0 0 {tramp} 0.60)
+vcmi  vcmi_s 0 pwl(0 0 {tramp} 0.35)
+vrefp vrp_s  0 pwl(0 0 {tramp} 0.85)
+vrefn vrn_s  0 pwl(0 0 {tramp} 0.35)
+rcm   vcm_s  vcm   20
+rcmi  vcmi_s vcmi  20
+rrefp vrp_s  vrefp 20
+rrefn vrn_s  vrefn 20
+ibias 0 ibias_s pwl(0 0 {tramp} 10u)
+rbleed ibias_s 0 1meg
+rbias ibias_s ibias 1
+"""
+
+
 DECK = """masbpres resonator free ring with D held
 .include {header}
 .include {netlist}
@@ -65,19 +83,7 @@ DECK = """masbpres resonator free ring with D held
 .param t4 = 1 t3 = 0 t2 = 0 t1 = 0 t0 = 0
 
 * supply, references and bias, ramped together
-vvdd  vdd    0 pwl(0 0 {{tramp}} {{vsup}})
-vcm   vcm_s  0 pwl(0 0 {{tramp}} 0.60)
-vcmi  vcmi_s 0 pwl(0 0 {{tramp}} 0.35)
-vrefp vrp_s  0 pwl(0 0 {{tramp}} 0.85)
-vrefn vrn_s  0 pwl(0 0 {{tramp}} 0.35)
-rcm   vcm_s  vcm   20
-rcmi  vcmi_s vcmi  20
-rrefp vrp_s  vrefp 20
-rrefn vrn_s  vrefn 20
-ibias 0 ibias_s pwl(0 0 {{tramp}} 10u)
-rbleed ibias_s 0 1meg
-rbias ibias_s ibias 1
-
+{environment}
 * input at common mode
 rinp  vcm inp 1k
 rinn  vcm inn 1k
@@ -137,7 +143,7 @@ def write_deck(folder, header, netlist, vdd, setting=SETTING, int1=None, grid_ns
                grid_step_ns=GRID_STEP_NS, ramp_step_ns=RAMP_STEP_NS):
     """The ring deck in `folder`; `int1` replaces cells/int1.sp for a copy in a run folder."""
     root = pathlib.Path(__file__).resolve().parents[1]
-    text = DECK.format(header=header, netlist=netlist, root=root, vdd=vdd, setting=setting,
+    text = DECK.format(environment=ENVIRONMENT, header=header, netlist=netlist, root=root, vdd=vdd, setting=setting,
                        grid=grid_ns, step=grid_step_ns, grid_points=grid_points(grid_ns, grid_step_ns),
                        ramp_points=ramp_points(ramp_step_ns))
     if int1 is not None:

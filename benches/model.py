@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model.py  block runs, production trim and SNDR on the model
+# ------------------------------------------------------------------------------
+"""Model bench: coefficients from block runs, the code from the production
+procedure at 27 C and 1.2 V, and the in-band SNDR at the corner."""
+
+import dataclasses
+import json
+import os
+import pathlib
+import resource
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from masbpres import blockruns, production_trim, sndr  # noqa: E402
+from masbpres.model import idle, loop, parameters  # noqa: E402
+from masbpres.resonator import Resonator  # noqa: E402
+
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.2
+
+# model parts whose capacitor ratio puts g about 4.2 % low and high at 27 C
+PART_SHIFTS = {"low_part": -0.042, "high_part": +0.042}
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def block_parameters(folder, resonator, temp, vdd, tag):
+    """Parameters at code 16 from the ring and the integrator and noise runs."""
+    ring = resonator.ring(parameters.MID, temp, vdd, tag)
+    run_folder = folder / tag
+    run_folder.mkdir(exist_ok=True)
+    blocks = blockruns.measure(run_folder, os.environ["SIGNOFF_HEADER"],
+                               os.environ["SIGNOFF_NETLIST"], temp, vdd)
+    return parameters.from_runs(blocks, ring.g_error, temp,
+                                source=f"block runs at {temp:g} C and {vdd:g} V")
+
+
+def trimmed_code(params, seed_base):
+    """The production procedure on the model's idle captures."""
+    def capture(code, seeds):
+        return idle.capture(params.at_code(code), [seed_base + seed for seed in seeds])
+    return production_trim.trim(capture, code=parameters.MID)
+
+
+def worst_sndr(params):
+    bits = loop.run(params, sndr.tone_inputs(params.vref), seeds=range(1, sndr.RECORDS + 1))
+    figures = [sndr.sndr_db(sndr.record_of(row)) for row in bits]
+    return sndr.worst(figures), figures
+
+
+def shifted(params, shift):
+    """The same part with its g error moved by `shift` at every temperature."""
+    return dataclasses.replace(params, g_error=params.g_error + shift)
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    same = abs(temp - TRIM_TEMP) < 1e-9 and abs(vdd - TRIM_VDD) < 1e-9
+
+    # block runs at 27 C and 1.2 V and at the corner
+    resonator = Resonator.from_environment()
+    try:
+        at_trim = block_parameters(folder, resonator, TRIM_TEMP, TRIM_VDD, "trim")
+        at_corner = at_trim if same else block_parameters(folder, resonator, temp, vdd, "corner")
+    finally:
+        resonator.close()
+    (folder / "parameters.json").write_text(json.dumps(
+        {"trim": dataclasses.asdict(at_trim), "corner": dataclasses.asdict(at_corner)}, indent=1))
+
+    # production trim at 27 C, code held at the corner
+    results = {}
+    for name, shift in [("part", 0.0)] + list(PART_SHIFTS.items()):
+        trim = trimmed_code(shifted(at_trim, shift), seed_base=1000 * (len(results) + 1))
+        corner = shifted(at_corner, shift)
+        figure, figures = worst_sndr(corner.at_code(trim.code))
+        results[name] = (trim, corner.at_code(trim.code), figure, figures)
+        print(f"{name}: code {trim.code} after {trim.captures} captures, g error at the corner "
+              f"{corner.at_code(trim.code).true_g_error * 100:+.4f} %, records "
+              + " ".join(f"{value:.2f}" for value in figures), file=sys.stderr)
+
+    untrimmed, untrimmed_figures = worst_sndr(at_corner.at_code(parameters.MID))
+    trim, part, figure, _ = results["part"]
+    summary = {name: {"code": trim.code, "captures": trim.captures, "estimate": trim.estimate,
+                      "g_error_at_corner": part.true_g_error, "sndr_db": figure, "records": figures}
+               for name, (trim, part, figure, figures) in results.items()}
+    summary["untrimmed"] = {"code": parameters.MID, "sndr_db": untrimmed, "records": untrimmed_figures}
+    (folder / "results.json").write_text(json.dumps(summary, indent=1))
+
+    print(f"a_in = {at_corner.a_in:.5f}")
+    print(f"a_dac = {at_corner.a_dac:.5f}")
+    print(f"b = {at_corner.b:.5f}")
+    print(f"leak1 = {1 - at_corner.p1:.3e}")
+    print(f"leak2 = {1 - at_corner.p2:.3e}")
+    print(f"g_error_ring_pct = {at_corner.g_error * 100:.4f}")
+    print(f"noise_uv = {at_corner.noise * 1e6:.1f}")
+    print(f"trim_code = {trim.code}")
+    print(f"g_error_trimmed_pct = {part.true_g_error * 100:.4f}")
+    print(f"sndr_db = {figure:.2f}")
+    print(f"sndr_untrimmed_db = {untrimmed:.2f}")
+    for name in PART_SHIFTS:
+        trim, part, figure, _ = results[name]
+        print(f"{name}_code = {trim.code}")
+        print(f"sndr_{name}_db = {figure:.2f}")
+    used = cpu_seconds()
+    (folder / "cpu_seconds.txt").write_text(f"{used:.2f}\n")
+    print(f"cpu_s = {used:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -135,15 +135,14 @@ ngspice 45, KLayout, Magic and Netgen, and the IHP SG13G2 kit under
 off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
-Set-up and the main job (the modulator at typical: tone figure, power and the
-spectrum plot doc/tone_spectrum.png) are one command on a fresh machine:
+Set-up and the main job (the modulator at typical: tone figure, power, the
+model on the same stimulus and the spectrum plot doc/tone_spectrum.png) are one
+command on a fresh machine:
 
     make tone
 
-It runs `signoff sim` on the tone bench at tt and prints its rows. While the
-behavioural model is not built, the model agreement row is not measured, so
-`signoff sim` ends with status 1 and the job says so. The job fails when the
-tone run leaves no bitstream to plot.
+It runs `signoff sim` on the tone bench at tt, prints its rows and fails when a
+row fails or the run leaves no bitstream to plot.
 
 The tests (Python environment, gm/ID tables, the unit tests, the OTA layout
 and its extraction, then `signoff run` whole on each configuration in
@@ -154,9 +153,23 @@ signoff/, then a table of each bench's CPU time) are one command too:
 `bash .ci/run` installs the system packages it needs, runs `make test`, prints
 the CPU time of every process of the run and then signoff/pending.
 
-Other targets are `make layout` (build/gds/ota.gds and the merged extraction)
-and `make crossings`, which runs each block's shortest bench at the corner
-crossings outside CI and writes doc/crossings_table.rst (doc/corners.rst).
+The production trim procedure reads captured idle bitstreams (65,536 samples
+of 0 and 1, 64 a line, plain or gzipped) taken at code N and prints the trim
+code, or exits with status 1 on a refused stream or result and 3 when more
+captures are needed (doc/datasheet.rst, section 8):
+
+    build/venv/bin/python -m masbpres.production_trim CAPTURE [CAPTURE ...] --code N
+
+Targets outside CI are listed below.
+
+| Target | What it does |
+|---|---|
+| `make layout` | build/gds/ota.gds and the merged extraction |
+| `make crossings` | each block's shortest bench at the corner crossings, written to doc/crossings_table.rst (doc/corners.rst) |
+| `make long_tone` | four 2,048-clock transistor records at tt and -3 dBFS against the model on the in-band noise, about three hours on four cores |
+| `make trim_accuracy` | worst and rms error of the procedure's estimate of g over 48 model parts |
+| `make schematic_ota` | the OTA rows with the schematic OTA, for the datasheet's side-by-side table |
+| `make plots` | SNDR against level, the model spectrum and g against code, from the runs of `make test` |
 
 ## 6 Files
 
@@ -166,10 +179,11 @@ The table below lists where each part of the design is kept.
 |---|---|
 | cells/ | One SPICE subcircuit a block: tgate, clkgen, bias, ota, quant (leaf cells), int1, int2 and masbpres (parents) |
 | layout/ | The OTA layout script, the PCell builder and the finger merge of the extraction |
-| benches/ | ngspice decks and bench scripts: tone, ota_ac, settle, latch, offset, startup, trim, trim_step, ota_alone, and the crossing corners |
+| benches/ | ngspice decks and bench scripts: tone, ota_ac, settle, latch, offset, startup, trim, trim_step, model, ota_alone, the long tone records and the configurations run outside CI |
 | sizing/ | Device sweeps, gm/ID tables, output-conductance fit and switch sweep |
-| masbpres/ | Measurement code: bitstream, tone bin and phase, ideal loop, transitions, power, ring and its fit, trim code choice and bit weights |
+| masbpres/ | Measurement code: bitstream, tone bin and phase, ideal loop, transitions, power, ring and its fit, trim code choice and bit weights, block runs, the SNDR estimator and the production trim procedure |
+| masbpres/model/ | Behavioural model: the loop, its parameters and the idle capture |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
-| tests/ | Unit tests, and the planted faults (tests/faults/) |
-| tools/ | CPU table, spectrum, layout picture and crossing table scripts |
-| doc/ | Design review, design failures, corners and mismatch, plots |
+| tests/ | Unit tests, the planted faults (tests/faults/) and the procedure's test streams (tests/cases/trim/, written by tools/make_trim_cases.py) |
+| tools/ | CPU table, plots, results and crossing tables, the long-record comparison, the trim cases and the procedure's accuracy |
+| doc/ | Datasheet, design review, design failures, corners and mismatch, plots |
