@@ -15,7 +15,7 @@ EXTRACTED := build/extracted/ota_fingers.spice
 # Bench scripts run as python3 under signoff, so the venv leads the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv tables layout gds redraw tone unit signoff test cpu crossings long_tone trim_accuracy schematic_ota plots clean
+.PHONY: all venv tables layout gds redraw tone unit signoff test cpu crossings long_tone trim_accuracy schematic_ota datasheet clean
 
 all: tables
 
@@ -137,10 +137,14 @@ trim_accuracy: venv
 	@mkdir -p build/trim_accuracy
 	$(PYTHON) tools/trim_accuracy.py --out build/trim_accuracy/accuracy.json
 
-# The plots read the runs of `make signoff` (or of .ci/run) in build/signoff.
+# The datasheet's tables and plots read the runs of `make signoff` (or of
+# .ci/run) in build/signoff; RUN names that run in the generated tables.
 SIGNOFF_RUN := build/signoff/masbpres/spec
+RUN         ?= the sign-off run in build/signoff
 
-plots: venv
+datasheet: venv
+	$(PYTHON) tools/results_table.py $(SIGNOFF_RUN)/table.md --run "$(RUN)" > doc/results_table.rst
+	$(PYTHON) tools/sndr_table.py $(SIGNOFF_RUN)/model --run "$(RUN)" > doc/sndr_table.rst
 	$(PYTHON) tools/plot_model.py $(SIGNOFF_RUN)/model/tt --out doc --label ", tt"
 	$(PYTHON) tools/plot_trim.py $(SIGNOFF_RUN)/trim_step --out doc/g_code.png
 

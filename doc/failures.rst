@@ -284,3 +284,13 @@ fs/4 wherever the notch sits, which pulled a plain notch fit 100 to 270 Hz off
 the true notch. The search and the fit leave out 400 Hz either side of fs/4,
 and the remaining bias of about 15 Hz is carried as a 20 Hz term of the
 procedure's error estimate.
+
+22 Tone bench stopped by its wall-time limit
+============================================
+
+With four long transistor records, a trim accuracy run and a sign-off run on
+one eight-core host (load 13), the tone bench at every corner, and the main
+job's tone run at tt, were stopped by the bench's 50-minute limit, which
+signoff counts in wall time. The tone run takes about 25 CPU minutes a corner,
+so four corners sharing two cores need about 55 minutes. The limit is now 120
+minutes, the time that a whole CI run may take on two cores.
