@@ -294,3 +294,17 @@ job's tone run at tt, were stopped by the bench's 50-minute limit, which
 signoff counts in wall time. The tone run takes about 25 CPU minutes a corner,
 so four corners sharing two cores need about 55 minutes. The limit is now 120
 minutes, the time that a whole CI run may take on two cores.
+
+23 Dead zone of the leaky loop at small inputs
+==============================================
+
+The model's SNDR against input level, with the coefficients and leaks from
+the block runs at tt and the trimmed code, read about -25 dB at every level
+from -80 to -50 dBFS. The loop had locked into the alternating (fs/2) limit
+cycle that a leaky resonator holds at small inputs, and the band held nothing
+but rounding, whose ratio the estimator returned as a figure. The estimator
+now refuses a record whose in-band power is below 1e-15 of a full-scale tone.
+With the production procedure's stop-band dither added to the input the loop
+follows the tone down to -80 dBFS, at a cost of about 4 dB at -3 dBFS
+(datasheet, section 6). The dead zone is a finding of the model alone; no
+transistor run at small input was made.

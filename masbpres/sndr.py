@@ -23,6 +23,9 @@ BAND = (450e3, 460e3)
 LEVEL_DBFS = -3.0
 RECORDS = 8
 
+# in-band power, against a full-scale tone, below which a record is empty
+EMPTY = 1e-15
+
 # 4-term Blackman-Harris (92 dB) coefficients
 HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
 
@@ -57,6 +60,13 @@ def sndr_db(record, tone_bin=TONE_BIN):
     near = np.abs(bins - tone_bin) <= SIGNAL_HALF_WIDTH
     signal = power[bins[near]].sum()
     noise = power[bins[~near]].sum()
+
+    # A loop locked into a pattern with no in-band content (the fs/2 limit
+    # cycle of a leaky loop at small inputs) leaves only rounding in the band,
+    # whose ratio means nothing.
+    full_scale = (window().sum() / 2) ** 2
+    if signal + noise < EMPTY * full_scale:
+        raise SndrError("the record carries nothing in band; the loop sits on a limit cycle")
     if noise <= 0.0:
         raise SndrError("no noise in band; the record is not a modulator output")
     return 10 * math.log10(signal / noise)

@@ -78,3 +78,16 @@ def test_run_length_checked():
     with pytest.raises(sndr.SndrError):
         sndr.record_of(np.ones(sndr.LENGTH))
     assert len(sndr.record_of(np.ones(sndr.LENGTH + sndr.DISCARD))) == sndr.LENGTH
+
+
+def test_limit_cycle_with_nothing_in_band_fails():
+    pattern = np.tile([1.0, -1.0], sndr.LENGTH // 2)
+    with pytest.raises(sndr.SndrError, match="nothing in band"):
+        sndr.sndr_db(pattern)
+
+
+def test_small_tone_is_not_empty():
+    clocks = np.arange(sndr.LENGTH)
+    record = 1e-5 * np.sin(2 * np.pi * sndr.TONE_BIN * clocks / sndr.LENGTH)
+    record += 1e-6 * np.random.default_rng(8).standard_normal(sndr.LENGTH)
+    assert 10 < sndr.sndr_db(record) < 60

@@ -21,10 +21,11 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from masbpres import sndr  # noqa: E402
-from masbpres.model import loop, parameters  # noqa: E402
+from masbpres.model import idle, loop, parameters  # noqa: E402
 
 LEVELS = np.arange(-80.0, 1.0, 5.0)
 SPECTRUM_SEED = 1
+DITHER_SEED = 500
 
 
 def load(folder):
@@ -37,13 +38,26 @@ def load(folder):
     return parameters.Parameters(**stored).at_code(code)
 
 
-def level_sweep(params):
-    """Worst of the estimator's eight records at each level."""
+def level_sweep(params, dithered=False):
+    """Worst of the estimator's eight records at each level, NaN where a record is empty.
+
+    With `dithered` the production procedure's stop-band dither is added to
+    the input.
+    """
+    seeds = range(1, sndr.RECORDS + 1)
+    extra = 0.0
+    if dithered:
+        extra = idle.dither([DITHER_SEED + seed for seed in seeds], sndr.DISCARD + sndr.LENGTH, params.vref)
     figures = []
     for level in LEVELS:
-        bits = loop.run(params, sndr.tone_inputs(params.vref, level), seeds=range(1, sndr.RECORDS + 1))
-        figures.append(sndr.worst(sndr.sndr_db(sndr.record_of(row)) for row in bits))
-        print(f"{level:6.1f} dBFS  {figures[-1]:6.2f} dB", file=sys.stderr)
+        bits = loop.run(params, sndr.tone_inputs(params.vref, level) + extra, seeds=seeds)
+        try:
+            figures.append(sndr.worst(sndr.sndr_db(sndr.record_of(row)) for row in bits))
+        except sndr.SndrError as error:
+            print(f"{level:6.1f} dBFS  {error}", file=sys.stderr)
+            figures.append(float("nan"))
+            continue
+        print(f"{level:6.1f} dBFS  {figures[-1]:6.2f} dB{' dithered' if dithered else ''}", file=sys.stderr)
     return np.array(figures)
 
 
@@ -67,8 +81,14 @@ def main():
 
     # SNDR against level
     figures = level_sweep(params)
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot(LEVELS, figures, "o-", ms=3, lw=1)
+    dithered = level_sweep(params, dithered=True)
+    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    axis.plot(LEVELS, figures, "o-", ms=3, lw=1, label="input alone")
+    axis.plot(LEVELS, dithered, "s-", ms=3, lw=1, label="with the stop-band dither")
+    empty = np.isnan(figures)
+    if empty.any():
+        axis.plot(LEVELS[empty], np.full(empty.sum(), -20.0), "x", color="tab:blue",
+                  label="nothing in band (limit cycle)")
     axis.axhline(54, color="tab:red", lw=0.8, ls="--", label="54 dB at -3 dBFS")
     axis.set_xlabel("input level (dBFS)")
     axis.set_ylabel("SNDR 450-460 kHz (dB)")
