@@ -43,11 +43,28 @@ def block_parameters(folder, resonator, temp, vdd, tag):
                                 source=f"block runs at {temp:g} C and {vdd:g} V")
 
 
+@dataclasses.dataclass(frozen=True)
+class Refused:
+    """A part that the procedure refuses keeps the code it was captured at."""
+    reason: str
+    code: int = parameters.MID
+    captures: int = 0
+    estimate: float = float("nan")
+
+
 def trimmed_code(params, seed_base):
-    """The production procedure on the model's idle captures."""
+    """The production procedure on the model's idle captures.
+
+    A refusal is a result: the part stays at mid-code, and its SNDR there is
+    what the rows judge.
+    """
     def capture(code, seeds):
         return idle.capture(params.at_code(code), [seed_base + seed for seed in seeds])
-    return production_trim.trim(capture, code=parameters.MID)
+    try:
+        return production_trim.trim(capture, code=parameters.MID)
+    except production_trim.TrimError as error:
+        print(f"production trim refused the part: {error}", file=sys.stderr)
+        return Refused(str(error))
 
 
 def worst_sndr(params):
@@ -104,6 +121,7 @@ def main():
     print(f"g_error_ring_pct = {at_corner.g_error * 100:.4f}")
     print(f"noise_uv = {at_corner.noise * 1e6:.1f}")
     print(f"trim_code = {trim.code}")
+    print(f"trim_refused = {sum(isinstance(result[0], Refused) for result in results.values())}")
     print(f"g_error_trimmed_pct = {part.true_g_error * 100:.4f}")
     print(f"sndr_db = {figure:.2f}")
     print(f"sndr_untrimmed_db = {untrimmed:.2f}")

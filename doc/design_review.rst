@@ -181,8 +181,8 @@ gave the three findings below.
 |     | A 0.05 % estimator sets a part one code   |          | many model parts is stated against the   |                                             |
 |     | off unseen.                               |          | model's true g.                          |                                             |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
-| R23 | A 2,048-clock record leaves three noise   | low      | Four records of 2,048 clocks at tt and   | make long_tone (tools/long_compare.py),     |
-|     | bins in 450 to 460 kHz beside the tone,   |          | -3 dBFS with tone phases 0, 45, 90 and   | recorded in the datasheet, section 6.       |
-|     | too few to resolve a 3 dB margin.         |          | 135 degrees are pooled and compared with |                                             |
-|     |                                           |          | the model on the in-band noise.          |                                             |
+| R23 | A 2,048-clock record leaves three noise   | low      | Four records of 2,048 clocks at tt and   | make long_tone (tools/long_compare.py).     |
+|     | bins in 450 to 460 kHz beside the tone,   |          | -3 dBFS with tone phases 0, 45, 90 and   | Not yet run to the end: the records were    |
+|     | too few to resolve a 3 dB margin.         |          | 135 degrees are pooled and compared with | stopped unfinished, and the comparison      |
+|     |                                           |          | the model on the in-band noise.          | stays open in signoff/pending (long_tone).  |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+

@@ -248,8 +248,11 @@ finished 258 clocks at tt and ss_hot. All four stopped with 'timestep too
 small' and a NaN on the common-mode reference, at 144.1, 173.8, 233.2 and
 283.2 us, that is between clocks 260 and 515. A short run that finishes shows
 only that its own trajectory misses the NaN. The deck now keeps the tone
-bench's setting (gear at reltol 1e-4), at about 5 CPU s a clock, so the four
-records take about three hours on four cores and stay outside CI.
+bench's setting (gear at reltol 1e-4), at about 5 CPU s a clock on an idle
+host. The second attempt, at that setting, ran the four records for 3.0 CPU
+hours each on a host shared with a sign-off run, where a clock costs more, and
+they had not finished when they were stopped so that the sign-off run could
+end. The comparison stays open in signoff/pending (long_tone).
 
 19 Block-run noise deck settled in a wrong operating point
 ==========================================================
@@ -308,3 +311,15 @@ With the production procedure's stop-band dither added to the input the loop
 follows the tone down to -80 dBFS, at a cost of about 4 dB at -3 dBFS
 (datasheet, section 6). The dead zone is a finding of the model alone; no
 transistor run at small input was made.
+
+24 Planted DAC fault stopped the model bench
+============================================
+
+In the CI run of commit 1c7c81b the faulty copy (DAC capacitors at 0.6 pF)
+gave a_dac near 0.5 from its block runs, and the production procedure then
+refused every idle capture of that part for a constant run of 1,361 samples.
+The model bench stopped on the refusal, and signoff counts a stopped bench as
+no catch. A refused part is a result of the procedure, so the bench now keeps
+it at mid-code, prints trim_refused and measures its SNDR there, which the
+sndr row judges. On a patched copy at tt the bench then printed trim_refused 3 and sndr_db
+42.01 dB (signoff sim of the model bench, outside CI).

@@ -29,7 +29,8 @@ SOURCES = {
     "offset":    "schematic",
     "model":     "model, block runs on transistors, extracted OTA",
 }
-MODEL_FIGURES = {"tone.tone_delta_db": "model against transistors, extracted OTA"}
+MODEL_FIGURES = {figure: "model against transistors, extracted OTA"
+                 for figure in ("tone.tone_delta_db", "tone.model_phase_delta_deg", "tone.model_bits_differ")}
 
 
 class TableError(ValueError):

@@ -1,0 +1,360 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  masbpres datasheet
+.. ----------------------------------------------------------------------------
+
+=================================================================
+masbpres: second-order bandpass delta-sigma modulator, IHP SG13G2
+=================================================================
+
+1 Design
+========
+
+masbpres is a fully differential second-order switched-capacitor bandpass
+delta-sigma modulator, delivered as a hard macro on IHP SG13G2 for the
+intermediate frequency of an automotive AM receiver. It converts a 455 kHz
+carrier with 10 kHz of bandwidth into a 1-bit stream at fs = 1.82 MHz and
+places its noise notch at fs/4. The loop filter is an LDI resonator of a
+delaying integrator (INT1) and a non-delaying one (INT2), each built around a
+two-stage folded-cascode OTA with switched-capacitor CMFB, closed by a clocked
+preamp and latch quantizer. The resonator coefficient g = 2 is set by the
+feedback capacitor CG, which carries a 5-bit binary cap_cmim trim in steps of
+0.3 % of g (869 Hz of notch), so that the notch can be centred on the carrier
+in production. Code 16 is nominal.
+
+The block diagram is shown below.
+
+::
+
+               TRIM[4:0]
+                  |
+    INP/INN --[CIN]--+--> INT1 (OTA1, CI1) --A--[CAB]--> INT2 (OTA2, CI2) --B--+--> QUANT --D--> DOUT
+    VREFP/N --[CDAC]-+          ^                                              |
+                     +---[CG, trimmed]-----------------------------------------+
+                     ^                                                         |
+                     +------------------ D (DAC select) -----------------------+
+    CLK --> CLKGEN --> PH1, PH1E, PH2, PH2E and complements
+    IBIAS --> BIAS --> OTA1, OTA2, preamp
+
+The loop follows the phase table of the design plan, with a = CIN/CI1 =
+CDAC/CI1 = 0.25, g1 = CG/CI1 = 1 and b = CAB/CI2 = 2:
+
+::
+
+    B[n] = B[n-1] + b A[n-1]
+    A[n] = A[n-1] + a (D[n-1] VREF - U[n]) - g1 B[n]
+    D[n] = sign(B[n])
+
+2 Pins
+======
+
+The pins of the macro are listed below.
+
+============== ========= ===========================================================
+Pin            Direction Function
+============== ========= ===========================================================
+VDD, VSS       supply    1.14 V to 1.26 V
+INP, INN       input     differential input, common mode 0.6 V, full scale (0 dBFS)
+                         is a differential amplitude of VREF = 0.5 V
+VREFP, VREFN   input     DAC references, 0.85 V and 0.35 V
+VCM            input     left-plate reset and output common mode of both OTAs, 0.6 V
+VCMI           input     right-plate reset and input common mode of both OTAs, 0.35 V
+IBIAS          input     bias current, 10 uA into the pin
+CLK            input     1.82 MHz clock, phase 1 starts at its rising edge
+TRIM4 to TRIM0 input     static trim code, 16 is nominal, each code raises g by 0.3 %
+DOUT           output    bitstream, 1 when the second-integrator output is positive
+============== ========= ===========================================================
+
+3 Operating conditions
+======================
+
+Every figure of this datasheet was simulated with the macro driven through the
+source impedances below, which a system using it must not exceed.
+
+========================== ===================================================
+Condition                  Value
+========================== ===================================================
+Supply                     1.14 V to 1.26 V
+Temperature                -40 C to 125 C
+Sampling clock             1.82 MHz, through 100 ohm with 2 ns edges
+Input source               1 kohm a side
+References VREFP, VREFN,   20 ohm each
+VCM, VCMI
+Bias current               10 uA from a source of at least 1 Mohm
+Trim code                  static, set before conversion starts
+========================== ===================================================
+
+The corners of the sign-off run are tt (1.20 V, 27 C), ss_hot (ss, 1.14 V,
+125 C, worst-case passives), ss_cold (ss, 1.14 V, -40 C, worst-case passives)
+and ff_cold (ff, 1.26 V, -40 C, best-case passives). doc/corners.rst gives
+the crossings run outside CI and the mismatch runs.
+
+4 Results
+=========
+
+The table below holds every row of the sign-off configuration
+signoff/masbpres.toml, the specification's and the project's own, as the
+sign-off run that `bash .ci/run` made in a fresh clone of commit 1c7c81b on
+22 December 2026 judged them at the corners of section 3. It is spec/table.md
+of that run with the row's name and the source of its figure added by
+tools/results_table.py. "Transistors, extracted OTA" means that the
+first-integrator OTA was simulated from its extracted layout (capacitance
+only) and every other block from its schematic with estimated wiring.
+"Schematic" means that no drawn block takes part. "Model" means the
+behavioural model with its coefficients from block runs on transistors at the
+same corner. Where gives the corner (and mismatch sample) of the worst figure.
+
+.. include:: results_table.rst
+
+Every row above was met at every corner in that run. The same run ended in
+SIGNOFF FAIL for signoff/masbpres.toml, because the planted fault of the DAC
+capacitors stopped the model bench instead of moving its SNDR
+(doc/failures.rst, section 24), and in SIGNOFF PASS for signoff/ota.toml (zero
+DRC errors, an LVS match, 6,491.6 um2 of layout, and the ota_alone gain row at
+75.675 dB, ss_hot, on the extracted layout). The fault of the Miller
+capacitors in signoff/masbpres.toml and the open track ends in
+signoff/ota.toml were caught. The rows and parts that are not met stand in
+signoff/pending.
+
+5 SNDR before and after trim
+============================
+
+The model bench takes the coefficients of the model from block runs on
+transistors (the extracted OTA and the schematics of the other blocks) twice:
+at 27 C and 1.2 V, where the production procedure runs on the model's
+dithered idle captures and returns the code, and at the corner, where the
+code is held and the in-band SNDR is measured. The integrator runs give a_in,
+a_dac, b and the leaks p1 and p2 from short transients, the resonator free
+ring gives g, and the noise is the estimate of section 12. The estimator is
+fixed: 65,536 clocks after 4,096, a coherent tone at bin 16445 (456.69 kHz)
+and -3 dBFS, a 4-term Blackman-Harris window, 4 bins on either side of the
+tone left out, noise and distortion summed over 450 kHz to 460 kHz, and the
+worst of 8 records with tone phases k pi/4 and noise seeds 1 to 8.
+
+The table below gives, at every corner, the code that the procedure returned,
+the error of g at the corner with that code, the SNDR after trim and at code
+16, and the same for two model parts whose g is 4.2 % low and 4.2 % high at
+27 C. Every figure is from the model. The figures are from the model bench of the sign-off run that `bash .ci/run` made in a fresh clone of commit 1c7c81b on 22 December 2026, and tools/sndr_table.py wrote the table from it.
+
+.. include:: sndr_table.rst
+
+The nominal part is only a few hundredths of a percent off at 27 C, so the
+procedure keeps code 16 and SNDR after trim equals SNDR at code 16 at every
+corner. The two shifted parts show the trim at work: their codes (31 and 3)
+bring g back within 0.14 % of nominal at every corner and their SNDR
+within 0.4 dB of the nominal part's. Without trim such a part would sit
+4.2 % off, where the noiseless model with otherwise ideal coefficients gives
+44.6 dB (g 4.2 % low) and 44.8 dB (g 4.2 % high).
+
+The model with ideal coefficients (a = 0.25, b = 2, g = 2, no leak, no
+offset, no noise) gives 56.93 dB at -3 dBFS, the worst of the same 8 records
+(tests/test_model.py).
+
+6 SNDR against input level and spectrum
+=======================================
+
+The plots below are from the model at tt with the coefficients of the model
+bench's block runs at tt and the trimmed code 16 (tools/plot_model.py on the
+model-bench folder of the sign-off run that `bash .ci/run` made in a fresh clone of commit 1c7c81b on 22 December 2026). SNDR is the worst of the estimator's 8
+records at each level, with the input alone and with the production
+procedure's stop-band dither added (0.2 VREF rms, 40 kHz to 100 kHz on either
+side of fs/4). The spectrum is record 1 at -3 dBFS.
+
+With the input alone the model peaks at 53.9 dB at -5 dBFS (the worst record,
+in steps of 5 dB) and falls linearly down to -45 dBFS. Below about -50 dBFS
+the leaky loop locks into the alternating (fs/2) limit cycle and the band
+holds nothing, neither signal nor noise, which the estimator refuses as a
+record with nothing in band (crosses in the plot). The stop-band dither
+breaks that limit cycle, and the model then follows the tone down to -80 dBFS
+at a cost of 1.4 dB at -5 dBFS. The dead zone is a figure of the
+model alone, and no transistor run at small input was made. A system that
+needs the macro below -50 dBFS should add such a dither, outside the band, at
+the input.
+
+.. image:: sndr_level.png
+
+.. image:: model_spectrum.png
+
+The comparison of the model with at least 8,192 transistor clocks at tt and
+-3 dBFS (`make long_tone`: four records of 2,048 clocks with tone phases 0,
+45, 90 and 135 degrees, pooled on the in-band noise) has not been made. A
+single 2,048-clock record leaves three noise bins beside the tone, too few to
+resolve a 3 dB margin. The first attempt collapsed in all four records at
+gear 5e-4, and the second, at gear 1e-4, was stopped unfinished after 3.0 CPU
+hours a record (doc/failures.rst, section 18). It stays open in
+signoff/pending. The model is held against the transistors in CI on the
+455 kHz bin, its phase and the bits of the 224-clock tone record (rows
+model_agreement, model_phase and model_bits).
+
+7 Trim
+======
+
+The plot below gives the error of g from the resonator free ring on
+transistors against the trim code, from the trim_step bench of the sign-off run that `bash .ci/run` made in a fresh clone of commit 1c7c81b on 22 December 2026:
+codes 16, 17, 18, 20 and 24 at tt, which set each bit alone on top of
+mid-code, and codes 0 and 31 at every corner. The rows trim_bit_weight and
+trim_span of the results table hold each bit's weight within 10 % of its 2^i
+steps of 0.3 % of g and the span from code 0 to 31 within 9.0 % to 9.6 %.
+After trim the error of g stays within 0.2 % at every corner and mismatch
+sample (row g_trimmed).
+
+.. image:: g_code.png
+
+8 Production trim procedure
+===========================
+
+The trim code is found in production at 27 C and 1.2 V from the idle
+bitstream and then held over temperature and supply. The tester applies a
+dither at the input, captures DOUT at a known code (16 on a first pass), and
+runs masbpres/production_trim.py on the captures:
+
+::
+
+    python -m masbpres.production_trim CAPTURE [CAPTURE ...] --code N
+
+A capture is exactly 65,536 samples of 0 and 1, written 64 a line, plain or
+gzipped. The dither must leave a stop band over the trim's reach and its
+skirts, so that it never fills the notch. The one used on the model is
+Gaussian, 0.2 VREF rms, confined to 40 kHz to 100 kHz on either side of fs/4,
+so nothing of it falls within 40 kHz of fs/4, against a reach of 26.9 kHz
+(31 steps of 869 Hz) and a fit that reads 2 kHz on either side of the notch.
+
+The procedure averages the spectra of the captures (Welch, 4-term
+Blackman-Harris), fits a quadratic to the notch by reweighted least squares
+within 2 kHz of its deepest point, and leaves out 400 Hz on either side of
+fs/4, where the idle loop makes tones of its own. It accepts a notch offset
+from -(31 - N) to +N steps of 869 Hz at capture code N, since a higher code
+raises the notch, and returns N less round(offset / 869 Hz). Its error
+estimate is three jackknife standard errors over the captures plus 20 Hz for
+the fit bias seen on model parts. It needs this estimate within 0.025 % of g
+(72.4 Hz of notch), so that estimate and drift together stay within the
+0.05 % that the trim bench holds, and takes 64 captures and then more, up to
+256 at a code. In trim() a second set of captures at the new code confirms it:
+a notch within half a step of fs/4 is accepted, one between half a step and
+1.5 steps moves the code by one toward it, and one farther away is refused.
+
+The procedure refuses, with exit status 1 and a message, the cases below. It
+exits with status 3 when the captures are valid but too few to reach 0.025 %,
+and says how many more are needed. It never clamps a code.
+
+========================================== =====================================================
+Case                                       Refusal
+========================================== =====================================================
+Capture code outside 0 to 31               code named in the message
+Stream not exactly 65,536 samples          truncated, over-long or a missing line
+Character other than 0 and 1               garbled stream
+Constant run or alternating run over 512   stuck or parked loop (healthy streams stay below 250)
+Notch offset outside -(31 - N) to +N steps result would need a code outside 0 to 31
+No notch 20 dB below its surroundings      no shaped noise near fs/4
+Confirm farther than 1.5 steps from fs/4   the trim did not move the notch as predicted
+========================================== =====================================================
+
+The procedure's tests (tests/test_production_trim.py) run the command and
+trim() on 13 cases written to tests/cases/trim/ by tools/make_trim_cases.py
+from the model with fixed seeds: notch offsets of +8.2 and -9.8 steps, both
+ends of the accepted range (code 8 giving 0 and code 21 giving 31), one step
+beyond each end (refused), a leaky part 0.3 steps above fs/4, too few
+captures of a noisy part (status 3), and truncated, stuck and garbled streams
+and one with a missing line. Every case passes, and none is listed as a miss.
+
+The accuracy below was printed by `make trim_accuracy` (tools/trim_accuracy.py)
+on the code of commit 07044fe. It trims 48 model parts captured at code 16 and
+27 C, with g errors spread evenly over -4.4 % to +4.4 %, leaks up to 6e-4, a,
+b and g mismatch up to 3 %, quantizer offsets up to 10 mV and kT/C noise
+(0.58 mV rms a sample), and compares the estimate of g at the capture code
+with the model's true g. The parts of the model bench carry the OTA's noise
+as well (1.08 mV at tt), which this run does not include.
+
+================================================ ===========
+Figure                                           Value
+================================================ ===========
+Worst error of the estimate of g                 0.0103 % of g
+Rms error of the estimate of g                   0.0039 % of g
+Captures a part (first estimate and confirm)     128, every part
+Worst error of g after trim, at 27 C             0.147 % of g
+Parts refused                                    0 of 48
+CPU time a part                                  8.4 s mean, 13.0 s worst
+================================================ ===========
+
+The worst error is within the 0.025 % that the trim bench assumes when it
+rings every code that such an estimate could return.
+
+9 Signal transfer and latency
+=============================
+
+DOUT changes just after the rising edge of PH2 and holds through the next
+phase 1. The bit decided in clock n + 1 is the first to carry the input that
+CIN sampled at the end of phase 1 of clock n, so the signal transfer is -z^-1
+from the sampling instant, one clock (549.5 ns) of latency. The specification
+writes STF = -z^-2, which counts from the instant at which the DAC level that
+the input is compared with was decided. The tone bench holds the phase of the
+455 kHz bin against the ideal loop with this latency (row tone_phase).
+
+10 Power and area
+=================
+
+The macro draws 0.6117 mW from the 1.2 V supply while it converts the tone at tt
+(row power, limit 1 mW), measured over clocks 33 to 256 of the tone run on
+transistors with the extracted OTA. Only the first-integrator OTA with its
+CMFB is drawn so far: 78.2 um x 83.0 um (6,491.6 um2 of layout) inside its
+80 um x 90 um budget, DRC-clean and LVS-matched (signoff run of
+signoff/ota.toml in the sign-off run that `bash .ci/run` made in a fresh clone of commit 1c7c81b on 22 December 2026). The area of the whole macro is not known until
+the other blocks are drawn. The picture below is the OTA layout
+(tools/plot_layout.py).
+
+.. image:: ota_layout.png
+
+11 First-integrator OTA, schematic and extracted layout
+=======================================================
+
+The first-integrator OTA is the one block drawn so far, and every bench of the
+sign-off run simulates its extraction (capacitance only, parallel fingers
+merged into copies). The table below sets the OTA's rows on the schematic,
+with estimated wiring, beside the same rows on the extracted layout, at the
+corner where each is worst and at tt. The schematic figures were printed by
+`make schematic_ota` (benches/schematic.toml) with the circuits of commit
+52a9abd, which the later commits leave unchanged, and the extracted figures
+by the sign-off run of the sign-off run that `bash .ci/run` made in a fresh clone of commit 1c7c81b on 22 December 2026.
+
+============================== ============ ============ ============ ============ =====
+Row (worst corner)             Schematic tt Extracted tt Schematic,   Extracted,   Limit
+                                                         worst        worst
+============================== ============ ============ ============ ============ =====
+ota_gain (dB, ss_hot)          79.23        79.23        75.69        75.69        55
+ota_phase_margin (deg, ss_hot) 77.14        74.78        74.18        72.04        60
+int2_phase_margin (deg)        88.23        87.15        87.42        86.37        60
+cm_phase_margin (deg)          83.10        83.05        80.62        80.52        60
+ota_settling (ns, ss_hot)      141.07       139.98       186.85       185.31       200
+int2_settling (ns, ss_hot)     142.11       138.90       183.61       178.81       200
+============================== ============ ============ ============ ============ =====
+
+The drawn OTA alone, with its CMFB, held in one phase state and loaded by its
+integrator capacitors, gives 75.675 dB of DC gain at ss_hot on the extracted
+layout (row of signoff/ota.toml).
+
+12 Noise
+========
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise of the model is an estimate. It is the kT/C noise of
+CIN, CDAC and CG, referred to the input (4 kT/C a capacitor and cycle,
+differential), added in power to the white input-referred density of OTA1
+from a .noise run of OTA1 held in its integrating state, taken over a noise
+bandwidth of pi/2 times the unity-gain frequency of that loop and referred to
+the input through the capacitor ratio. The model adds it to the input as one
+Gaussian sample a clock. The table below gives its parts at each corner, from
+the model bench's block runs at the corner in the sign-off run that `bash .ci/run` made in a fresh clone of commit 1c7c81b on 22 December 2026, and the in-band SNR
+that this noise alone would allow at -3 dBFS (10 kHz of the 910 kHz of the
+first Nyquist zone).
+
+======= ========= ====================== ================ ========= ========== ================
+Corner  kT/C (mV) OTA1 density (nV/rtHz) Unity gain (MHz) OTA1 (mV) Total (mV) SNR in band (dB)
+======= ========= ====================== ================ ========= ========== ================
+tt      0.576     24.2                   9.07             0.913     1.079      66.9
+ss_hot  0.663     31.5                   6.45             1.002     1.202      66.0
+ss_cold 0.507     19.9                   9.86             0.783     0.933      68.1
+ff_cold 0.507     19.4                   12.33            0.855     0.994      67.6
+======= ========= ====================== ================ ========= ========== ================
+
+Thermal noise is therefore 9 to 12 dB below the shaped quantization noise at
+-3 dBFS, and the SNDR is set by the loop. The noiseless ideal model gives
+56.93 dB and the noisy model with block-run coefficients 56.4 dB to 56.7 dB.

@@ -48,70 +48,77 @@ of latency.
 ## 3 Results
 
 The table below is spec/table.md of the `signoff run signoff/masbpres.toml`
-made by `bash .ci/run` in a fresh clone of commit 6484690 on 22 December 2026,
-which ended in SIGNOFF OPEN, with a column added for the source of each figure.
-"Extracted OTA" means that the first-integrator OTA was simulated from its
-extracted layout (capacitance only) and every other block from its schematic
-with estimated wiring. "Schematic" means that no drawn block takes part. The
-rows on the behavioural model are not measured because the model is not built,
-and they stand in signoff/pending. The commit after 6484690 changed only this
-README and the reason text of the run_time row in signoff/pending.
+that `bash .ci/run` made in a fresh clone of commit 1c7c81b on 22 December
+2026, with each row's name and the source of its figure added by
+tools/results_table.py. "Transistors, extracted OTA" means that the
+first-integrator OTA was simulated from its extracted layout (capacitance
+only) and every other block from its schematic with estimated wiring.
+"Schematic" means that no drawn block takes part. "Model" means the
+behavioural model with its coefficients from block runs on transistors at the
+same corner. doc/datasheet.rst gives the same table with SNDR before and after
+trim at every corner, the production procedure and its accuracy, and the noise
+estimate.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
-|---|---|---|---|---|---|---|---|---|
-| 455 kHz bin of the bitstream over clocks 33 to 256 after power-up against its ideal value, -6 dBFS input, transistors, typical | at least -1, at most 1 | 0.0932 | dB | tt | 0.0932 | 0.0932 | met | extracted OTA, other blocks schematic |
-| 455 kHz bin of the bitstream over clocks 33 to 256 after power-up against its ideal value, -6 dBFS input, transistors, every corner | at least -1, at most 1 | 0.0932 | dB | tt | -0.067 | 0.0932 | met | extracted OTA, other blocks schematic |
-| supply power of the whole macro while it converts the tone, transistors | at most 1 | 0.6117 | mW | tt | 0.6117 | 0.6117 | met | extracted OTA, other blocks schematic |
-| OTA differential DC gain, extracted once drawn | at least 55 | 75.694 | dB | ss_hot | 75.694 | 81.457 | met | extracted OTA, other blocks schematic |
-| differential loop phase margin of the first-integrator OTA in its switched-capacitor load, worse of its integrating and holding states, extracted once drawn | at least 60 | 72.043 | deg | ss_hot | 72.043 | 88.283 | met | extracted OTA, other blocks schematic |
-| differential loop phase margin of the second-integrator OTA in its own load, worse of its two phase states | at least 60 | 86.372 | deg | ss_hot | 86.372 | 94.994 | met | extracted OTA, other blocks schematic |
-| common-mode loop phase margin through the CMFB, worst phase state of either integrator | at least 60 | 80.522 | deg | ss_hot | 80.522 | 86.367 | met | extracted OTA, other blocks schematic |
-| first-integrator differential settling to 0.1 % of its step, worse of integrating and recovering from its load, extracted once drawn | at most 200 | 185.31 | ns | ss_hot | 106.83 | 185.31 | met | extracted OTA, other blocks schematic |
-| output common-mode error of both OTAs at the end of clock 24, after power-up and after release from either rail | at most 10 | 6.4851 | mV | ss_cold | 0.0266 | 6.4851 | met | extracted OTA, other blocks schematic |
-| quantizer decision time at 1 mV overdrive of either sign, transistors | at most 20 | 1.356 | ns | ss_cold | 0.574 | 1.356 | met | schematic |
-| error of g with the code found at 27 C and 1.2 V held, from the resonator free ring with the quantizer open, transistors, every corner and mismatch sample | at least -0.2, at most 0.2 | -0.1713 | % | ss_hot sample 1 | -0.1713 | 0.165 | met | extracted OTA, other blocks schematic |
-| error of g at mid-code, reported, transistors | no limit | -0.1051 | % | tt sample 1 | -0.1713 | 0.1501 | measured (stretch) | extracted OTA, other blocks schematic |
-| model against transistors on the 455 kHz tone bin of the same run, model parameters from block runs at the same corner | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured | model (not built) |
-| in-band SNDR over 450 to 460 kHz at -3 dBFS after trim, worst of 8 fixed tone phases and noise seeds, model | at least 54 |  | dB |  |  |  | not measured | model (not built) |
-| stretch goal for the in-band SNDR after trim, model | at least 56 |  | dB |  |  |  | not measured (stretch) | model (not built) |
-| in-band SNDR at mid-code, reported, model | no limit |  | dB |  |  |  | not measured (stretch) | model (not built) |
-| second-integrator differential settling to 0.1 % while driving CG and the preamp | at most 200 | 178.81 | ns | ss_hot | 107.45 | 178.81 | met | extracted OTA, other blocks schematic |
-| output transitions of the quantizer away from the 30 ns after a strobe, with large swings in phase 1 and inputs of 0 and 50 uV at the strobe | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
-| smallest non-overlap of the two clock phases and of their complements | at least 3 | 4.032 | ns | ff_cold | 4.032 | 10.491 | met | schematic |
-| largest gap between one phase falling and the other rising | at most 15 | 10.517 | ns | ss_hot | 4.05 | 10.517 | met | schematic |
-| differential loop phase margin of the first-integrator OTA, worse of its two phase states, ff and bcs at 125 C, extracted | at least 60 | 62.398 | deg | ff_cold temp=125 vdd=1.26 | 62.398 | 63.001 | met | extracted OTA, other blocks schematic |
-| time from an early phase fully off (10 % of VDD, complement at 90 %) to its late phase starting to fall (90 %, complement at 10 %), phases loaded by every switch gate and wiring | at least 1 | 3.679 | ns | ff_cold | 3.679 | 9.659 | met | schematic |
-| quantizer input-referred offset by bisection to 0.06 mV, six fixed mismatch seeds, transistors | no limit | 1.9062 | mV | tt sample 1 | -7.3438 | 3.5312 | measured (stretch) | schematic |
-| phase of the 455 kHz bin over clocks 33 to 256 against the ideal loop of the phase table on the same stimulus, with its one-clock latency | at least -10, at most 10 | -1.75 | deg | tt | -1.75 | 0 | met | extracted OTA, other blocks schematic |
-| DOUT transitions outside the 30 ns after a PH2 rise, and DP and DN transitions farther than 10 ns from a PH1 edge, over the tone window | at most 0 | 0 |  | tt | 0 | 0 | met | extracted OTA, other blocks schematic |
-| worst weight of trim bits 0 to 4 against 2^i steps of 0.3 % of g, each bit set alone on top of mid-code (bit 4 from code 0 to 16), resonator free ring, transistors | at least -10, at most 10 | 0.271 | % | tt | 0.271 | 0.271 | met | extracted OTA, other blocks schematic |
-| change of g from trim code 0 to code 31 in % of g, resonator free ring, transistors, every corner | at least 9, at most 9.6 | 9.2249 | % | ss_hot | 9.2249 | 9.342 | met | extracted OTA, other blocks schematic |
+<!-- Generated by tools/results_table.py from the sign-off run that bash .ci/run made in a fresh clone of commit 1c7c81b on 22 December 2026; do not edit by hand. -->
 
-In the same run `signoff run signoff/ota.toml` ended in SIGNOFF PASS: zero DRC
-errors, an LVS match, 6491.6 um2 of layout and the row below, on the extracted
-OTA. The planted faults were caught: the Miller capacitors at half their side
-in schematic and layout (row ota_phase_margin, in signoff/masbpres.toml) and
-the open track ends of the layout (LVS, in signoff/ota.toml).
+| Row | Description | Limit | Worst | Where | Status | Source |
+|---|---|---|---|---|---|---|
+| tone_typical | 455 kHz bin of the bitstream over clocks 33 to 256 after power-up against its ideal value, -6 dBFS input, transistors, typical | at least -1, at most 1 | 0.0932 dB | tt | met on the schematic | transistors, extracted OTA |
+| tone | 455 kHz bin of the bitstream over clocks 33 to 256 after power-up against its ideal value, -6 dBFS input, transistors, every corner | at least -1, at most 1 | 0.0932 dB | tt | met on the schematic | transistors, extracted OTA |
+| power | supply power of the whole macro while it converts the tone, transistors | at most 1 | 0.6117 mW | tt | met on the schematic | transistors, extracted OTA |
+| ota_gain | OTA differential DC gain, extracted once drawn | at least 55 | 75.694 dB | ss_hot | met on the schematic | transistors, extracted OTA |
+| ota_phase_margin | differential loop phase margin of the first-integrator OTA in its switched-capacitor load, worse of its integrating and holding states, extracted once drawn | at least 60 | 72.043 deg | ss_hot | met on the schematic | transistors, extracted OTA |
+| int2_phase_margin | differential loop phase margin of the second-integrator OTA in its own load, worse of its two phase states | at least 60 | 86.372 deg | ss_hot | met on the schematic | transistors, extracted OTA |
+| cm_phase_margin | common-mode loop phase margin through the CMFB, worst phase state of either integrator | at least 60 | 80.522 deg | ss_hot | met on the schematic | transistors, extracted OTA |
+| ota_settling | first-integrator differential settling to 0.1 % of its step, worse of integrating and recovering from its load, extracted once drawn | at most 200 | 185.31 ns | ss_hot | met on the schematic | transistors, extracted OTA |
+| cmfb_startup | output common-mode error of both OTAs at the end of clock 24, after power-up and after release from either rail | at most 10 | 6.4851 mV | ss_cold | met on the schematic | transistors, extracted OTA |
+| latch_decision | quantizer decision time at 1 mV overdrive of either sign, transistors | at most 20 | 1.356 ns | ss_cold | met on the schematic | schematic |
+| g_trimmed | error of g with the code found at 27 C and 1.2 V held, from the resonator free ring with the quantizer open, transistors, every corner and mismatch sample | at least -0.2, at most 0.2 | -0.1713 % | ss_hot sample 1 | met on the schematic | transistors, extracted OTA |
+| g_untrimmed | error of g at mid-code, reported, transistors | no limit | -0.1051 % | tt sample 1 | measured on the schematic (stretch) | transistors, extracted OTA |
+| model_agreement | model against transistors on the 455 kHz tone bin of the same run, model parameters from block runs at the same corner | at least -0.5, at most 0.5 | -0.1602 dB | tt | met on the schematic | model against transistors, extracted OTA |
+| sndr | in-band SNDR over 450 to 460 kHz at -3 dBFS after trim, worst of 8 fixed tone phases and noise seeds, model | at least 54 | 56.41 dB | tt | met on the schematic | model, block runs on transistors, extracted OTA |
+| sndr_stretch | stretch goal for the in-band SNDR after trim, model | at least 56 | 56.41 dB | tt | met on the schematic (stretch) | model, block runs on transistors, extracted OTA |
+| sndr_untrimmed | in-band SNDR at mid-code, reported, model | no limit | 56.41 dB | tt | measured on the schematic (stretch) | model, block runs on transistors, extracted OTA |
+| int2_settling | second-integrator differential settling to 0.1 % while driving CG and the preamp | at most 200 | 178.81 ns | ss_hot | met on the schematic | transistors, extracted OTA |
+| quant_glitches | output transitions of the quantizer away from the 30 ns after a strobe, with large swings in phase 1 and inputs of 0 and 50 uV at the strobe | at most 0 | 0 | tt | met on the schematic | schematic |
+| clock_nonoverlap | smallest non-overlap of the two clock phases and of their complements | at least 3 | 4.032 ns | ff_cold | met on the schematic | schematic |
+| clock_deadtime | largest gap between one phase falling and the other rising | at most 15 | 10.517 ns | ss_hot | met on the schematic | schematic |
+| ota_phase_margin_ff_hot | differential loop phase margin of the first-integrator OTA, worse of its two phase states, ff and bcs at 125 C, extracted | at least 60 | 62.398 deg | ff_cold temp=125 vdd=1.26 | met on the schematic | transistors, extracted OTA |
+| clock_early_lead | time from an early phase fully off (10 % of VDD, complement at 90 %) to its late phase starting to fall (90 %, complement at 10 %), phases loaded by every switch gate and wiring | at least 1 | 3.679 ns | ff_cold | met on the schematic | schematic |
+| quant_offset | quantizer input-referred offset by bisection to 0.06 mV, six fixed mismatch seeds, transistors | no limit | 1.9062 mV | tt sample 1 | measured on the schematic (stretch) | schematic |
+| tone_phase | phase of the 455 kHz bin over clocks 33 to 256 against the ideal loop of the phase table on the same stimulus, with its one-clock latency | at least -10, at most 10 | -1.75 deg | tt | met on the schematic | transistors, extracted OTA |
+| tone_transitions | DOUT transitions outside the 30 ns after a PH2 rise, and DP and DN transitions farther than 10 ns from a PH1 edge, over the tone window | at most 0 | 0 | tt | met on the schematic | transistors, extracted OTA |
+| trim_bit_weight | worst weight of trim bits 0 to 4 against 2^i steps of 0.3 % of g, each bit set alone on top of mid-code (bit 4 from code 0 to 16), resonator free ring, transistors | at least -10, at most 10 | 0.271 % | tt | met on the schematic | transistors, extracted OTA |
+| trim_span | change of g from trim code 0 to code 31 in % of g, resonator free ring, transistors, every corner | at least 9, at most 9.6 | 9.2249 % | ss_hot | met on the schematic | transistors, extracted OTA |
+| model_phase | phase of the 455 kHz bin over clocks 33 to 256, model against transistors on the same stimulus, model parameters from block runs at the same corner | at least -10, at most 10 | 1.75 deg | tt | met on the schematic | model against transistors, extracted OTA |
+| model_bits | bits of clocks 33 to 256 (224) that differ between the model and the transistors on the same stimulus, reported | no limit | 23 | tt | measured on the schematic (stretch) | model against transistors, extracted OTA |
+| sndr_low_part | in-band SNDR at -3 dBFS after trim of a model part whose g is 4.2 % low at 27 C (code near 30), worst of 8 records, model | at least 54 | 56.47 dB | tt | met on the schematic | model, block runs on transistors, extracted OTA |
+| sndr_high_part | in-band SNDR at -3 dBFS after trim of a model part whose g is 4.2 % high at 27 C (code near 2), worst of 8 records, model | at least 54 | 56.36 dB | ss_cold | met on the schematic | model, block runs on transistors, extracted OTA |
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| differential DC gain of the OTA with its CMFB alone, held in one phase state, loaded by its integrator capacitors, extracted | at least 55 | 75.675 | dB | ss_hot | 75.675 | 81.254 | met |
+Every row above was met at every corner. That run ended in SIGNOFF FAIL for
+signoff/masbpres.toml: the planted fault of the DAC capacitors made the model
+bench stop instead of moving its SNDR, which counts as no catch
+(doc/failures.rst, section 24). The bench has since been changed to keep a
+refused part at mid-code, and that change has not had a fresh CI run; it
+stands in signoff/pending (model_fault). `signoff run signoff/ota.toml` ended
+in SIGNOFF PASS: zero DRC errors, an LVS match, 6,491.6 um2 of layout and the
+ota_alone gain of 75.675 dB at ss_hot on the extracted OTA. The faults of the
+Miller capacitors and of the open track ends were caught. Every process of
+the run took 381.7 CPU minutes on a host shared with other long runs, against
+the 150 of the run-time budget (signoff/pending, run_time), and `make test`
+stopped at the failed sign-off before printing its CPU table.
 
-The CPU table printed by that run gives 9,342 CPU s for the benches of
-signoff/masbpres.toml (tone 5,302, start-up 1,487, trim 1,376, offset 389,
-trim_step 365, ota_ac 196, settle 118, latch 108) and 4.3 s for ota_alone.
-Every process of the run took 159.8 CPU minutes, against the 150 of the run-
-time budget, which stands in signoff/pending, and the run took 24.5 minutes on
-8 cores.
+In-band SNDR after trim, from the model with coefficients from block runs at
+each corner, is 56.41 dB at tt and at least 56.41 dB at every corner (limit 54
+dB, stretch 56 dB), and the production procedure's worst error over 48 model
+parts is 0.0103 % of g (doc/datasheet.rst, sections 5 and 8).
 
 ![Spectrum of the tone run](doc/tone_spectrum.png)
 
 The plot shows the spectrum of the 224 bits of clocks 33 to 256 of the tone run
-at tt made by `make tone` in a fresh clone of commit df12b3f (extracted OTA),
-whose bits equal those of the sign-off run above (the same circuit, and
-tone_error_db 0.0932 dB, phase -122.01 degrees). The record is short, so the
-noise notch at 455 kHz is only roughly resolved. In-band SNDR is a figure of
-the behavioural model, which is not built yet.
+at tt made by `make tone` in a fresh clone of commit 1c7c81b (extracted OTA),
+which exited 0 with tone_error_db 0.0932 dB and the model 0.1602 dB below it.
+The record is short, so the noise notch at 455 kHz is only roughly resolved.
 
 ## 4 Layout
 
