@@ -15,8 +15,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from masbpres import blockruns, production_trim, sndr  # noqa: E402
-from masbpres.model import idle, loop, parameters  # noqa: E402
+from masbpres import production_trim, sndr  # noqa: E402
+from masbpres.model import idle, loop, measured, parameters  # noqa: E402
 from masbpres.resonator import Resonator  # noqa: E402
 
 TRIM_TEMP = 27.0
@@ -34,13 +34,9 @@ def cpu_seconds():
 
 def block_parameters(folder, resonator, temp, vdd, tag):
     """Parameters at code 16 from the ring and the integrator and noise runs."""
-    ring = resonator.ring(parameters.MID, temp, vdd, tag)
-    run_folder = folder / tag
-    run_folder.mkdir(exist_ok=True)
-    blocks = blockruns.measure(run_folder, os.environ["SIGNOFF_HEADER"],
-                               os.environ["SIGNOFF_NETLIST"], temp, vdd)
-    return parameters.from_runs(blocks, ring.g_error, temp,
-                                source=f"block runs at {temp:g} C and {vdd:g} V")
+    return measured.from_block_runs(folder / tag, resonator, os.environ["SIGNOFF_HEADER"],
+                                    os.environ["SIGNOFF_NETLIST"], temp, vdd, tag,
+                                    source=f"block runs at {temp:g} C and {vdd:g} V")
 
 
 @dataclasses.dataclass(frozen=True)

@@ -11,8 +11,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from masbpres import batch, blockruns, ideal_loop, measure  # noqa: E402
-from masbpres.model import loop, parameters  # noqa: E402
+from masbpres import batch, ideal_loop, measure  # noqa: E402
+from masbpres.model import loop, measured  # noqa: E402
 from masbpres.resonator import Resonator  # noqa: E402
 
 FIRST, LAST = 33, 256
@@ -41,13 +41,12 @@ def model_bits(folder, temp, vdd, inputs):
     """
     resonator = Resonator.from_environment()
     try:
-        ring = resonator.ring(parameters.MID, temp, vdd, "model")
+        params = measured.from_block_runs(folder, resonator, os.environ["SIGNOFF_HEADER"],
+                                          os.environ["SIGNOFF_NETLIST"], temp, vdd, "model",
+                                          offset=0.0, noisy=False,
+                                          source="block runs at the corner")
     finally:
         resonator.close()
-    blocks = blockruns.measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                               temp, vdd)
-    params = parameters.from_runs(blocks, ring.g_error, temp, offset=0.0, noisy=False,
-                                  source="block runs at the corner")
     (folder / "model_parameters.txt").write_text(f"{params}\n")
     return loop.run(params, inputs)[0][FIRST - 1:LAST]
 

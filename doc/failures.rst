@@ -323,3 +323,23 @@ no catch. A refused part is a result of the procedure, so the bench now keeps
 it at mid-code, prints trim_refused and measures its SNDR there, which the
 sndr row judges. On a patched copy at tt the bench then printed trim_refused 3 and sndr_db
 42.01 dB (signoff sim of the model bench, outside CI).
+
+25 Model bench over its CPU budget
+==================================
+
+The model bench at tt took 151.0 CPU s against its 120 (signoff sim of the
+model bench at tt on the working tree after commit 1072c59, on an eight-core
+host that also ran four long transistor records). Timed apart on the same
+host, the resonator ring took 57.2 CPU s, the integrator transient 39.7, the
+noise run 1.7 and the model about 38: three production trims at 9.4 s and
+four SNDR runs at 2.3 s. The loop stepped every clock as a handful of NumPy
+operations over a few dozen records, about 44 us a clock, nearly all of it
+call overhead. The loop now runs the same equations one record and one clock
+at a time, compiled with Numba, in the same floating-point order: its bits
+equal the phase-table loop's (tests/test_model.py), and tools/make_trim_cases.py
+rewrote the procedure's 13 cases byte for byte. A 64-record idle capture went
+from 2.7 to 0.11 CPU s, a production trim to about 2.5 s, and the bench at tt
+to 112.3 CPU s on the same host. Away from tt the bench makes the ring and
+block runs twice, at 27 C and 1.2 V for the trim and at the corner, and those
+transistor runs alone are near 2 x 95 CPU s on that host, above the budget;
+the run_time row of signoff/pending carries the figures of the CI run.

@@ -6,8 +6,9 @@
 
 Every part is captured at code 16 and 27 C. Its g error there is spread
 evenly over the trim reach, and its leaks, coefficient mismatch and
-quantizer offset are drawn from fixed seeds. The figure is the estimate
-against the part's true g error at the capture code.
+quantizer offset are drawn from fixed seeds. Its noise is kT/C and OTA1 noise
+together, at a level above every corner's in the model bench. The figure is
+the estimate against the part's true g error at the capture code.
 """
 
 import argparse
@@ -37,9 +38,12 @@ G_SPREAD = 0.044
 LEAK_MAX = 6e-4
 MISMATCH = 0.03
 OFFSET_MAX = 0.010
+# rms input-referred noise a sample: the model bench's block runs gave 0.93 to
+# 1.20 mV (kT/C and OTA1 together, highest at ss_hot, CI run of commit 1c7c81b)
+NOISE = 1.25e-3
 
 
-def part(index, count):
+def part(index, count, noise=NOISE):
     """Model part `index` of `count`, its g error at code 16 placed evenly over the reach."""
     rng = np.random.default_rng((SEED, index))
     spread = np.linspace(-G_SPREAD, G_SPREAD, count)
@@ -49,13 +53,13 @@ def part(index, count):
         a_in=parameters.A_COEF * mismatch[0], a_dac=parameters.A_COEF * mismatch[1],
         b=parameters.B_COEF * mismatch[2], p1=1 - leak1, p2=1 - leak2,
         g_error=float(spread[index]), ring_code=CAPTURE_CODE, code=CAPTURE_CODE,
-        offset=rng.uniform(-OFFSET_MAX, OFFSET_MAX), noise=parameters.ktc_noise(TEMP_C),
+        offset=rng.uniform(-OFFSET_MAX, OFFSET_MAX), noise=noise,
         source=f"accuracy part {index}")
 
 
 def run_part(job):
-    index, count = job
-    params = part(index, count)
+    index, count, noise = job
+    params = part(index, count, noise)
     seed_base = 1_000_000 * (index + 1)
 
     def capture(code, seeds):
@@ -78,38 +82,20 @@ def run_part(job):
             "cpu_s": time.process_time() - start}
 
 
-# ------------------------------------------------------------------------------
-# Main
-# ------------------------------------------------------------------------------
+def summarise(rows, noise):
+    """Worst and rms of |estimate - true g error| over the parts not refused.
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--parts", type=int, default=PARTS)
-    parser.add_argument("--jobs", type=int, default=1)
-    parser.add_argument("--out", type=pathlib.Path, required=True,
-                        help="JSON file of the per-part results and the summary")
-    options = parser.parse_args()
-    if options.parts < 2:
-        parser.error("at least two parts are needed")
-
-    jobs = [(index, options.parts) for index in range(options.parts)]
-    if options.jobs > 1:
-        with multiprocessing.Pool(options.jobs) as pool:
-            rows = pool.map(run_part, jobs, chunksize=1)
-    else:
-        rows = [run_part(job) for job in jobs]
-
+    A row without its figures, or with one that is not a finite number, is an
+    error, never a part left out.
+    """
+    if not rows:
+        raise ValueError("no parts to summarise")
     for row in rows:
-        if "refused" in row:
-            print(f"part {row['part']:2d}: true {row['true_pct']:+.4f} %, "
-                  f"refused: {row['refused']}", file=sys.stderr)
-        else:
-            print(f"part {row['part']:2d}: true {row['true_pct']:+.4f} %, error "
-                  f"{row['error_pct']:+.4f} % (own {row['own_error_pct']:.4f} %), code "
-                  f"{row['code']:2d}{' moved' if row['moved'] else '      '}, "
-                  f"{row['captures']:3d} captures, trimmed {row['trimmed_pct']:+.4f} %, "
-                  f"{row['cpu_s']:.1f} s", file=sys.stderr)
-
+        keys = ("true_pct", "cpu_s") if "refused" in row else (
+            "true_pct", "error_pct", "captures", "trimmed_pct", "cpu_s")
+        for key in keys:
+            if key not in row or not math.isfinite(float(row[key])):
+                raise ValueError(f"part {row.get('part', '?')}: {key} missing or not a number")
     done = [row for row in rows if "refused" not in row]
     refused = len(rows) - len(done)
     errors = np.array([abs(row["error_pct"]) for row in done])
@@ -127,13 +113,57 @@ def main():
         "cpu_mean_s": float(cpu.mean()),
         "target_pct": production_trim.TARGET * 100,
         "seed": SEED,
+        "noise_mv": noise * 1e3,
     }
+    return summary
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--parts", type=int, default=PARTS)
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--noise-mv", type=float, default=NOISE * 1e3,
+                        help="rms input-referred noise a sample in mV (default %(default)g)")
+    parser.add_argument("--out", type=pathlib.Path, required=True,
+                        help="JSON file of the per-part results and the summary")
+    options = parser.parse_args()
+    if options.parts < 2:
+        parser.error("at least two parts are needed")
+    if not options.noise_mv > 0:
+        parser.error("the noise must be above zero")
+    noise = options.noise_mv * 1e-3
+
+    jobs = [(index, options.parts, noise) for index in range(options.parts)]
+    if options.jobs > 1:
+        with multiprocessing.Pool(options.jobs) as pool:
+            rows = pool.map(run_part, jobs, chunksize=1)
+    else:
+        rows = [run_part(job) for job in jobs]
+
+    for row in rows:
+        if "refused" in row:
+            print(f"part {row['part']:2d}: true {row['true_pct']:+.4f} %, "
+                  f"refused: {row['refused']}", file=sys.stderr)
+        else:
+            print(f"part {row['part']:2d}: true {row['true_pct']:+.4f} %, error "
+                  f"{row['error_pct']:+.4f} % (own {row['own_error_pct']:.4f} %), code "
+                  f"{row['code']:2d}{' moved' if row['moved'] else '      '}, "
+                  f"{row['captures']:3d} captures, trimmed {row['trimmed_pct']:+.4f} %, "
+                  f"{row['cpu_s']:.1f} s", file=sys.stderr)
+
+    summary = summarise(rows, noise)
+    refused = summary["refused"]
 
     for key in ("accuracy_worst_pct", "accuracy_rms_pct", "trimmed_worst_pct"):
         print(f"{key} = {summary[key]:.4f}")
     print(f"captures_worst = {summary['captures_worst']}")
     print(f"captures_mean = {summary['captures_mean']:.1f}")
     print(f"refused = {refused}")
+    print(f"noise_mv = {noise * 1e3:.3f}")
     print(f"cpu_worst_s = {summary['cpu_worst_s']:.1f}")
     print(f"cpu_mean_s = {summary['cpu_mean_s']:.1f}")
 

@@ -13,6 +13,7 @@ one-clock latency of the signal transfer. Several records run side by side
 as the rows of U.
 """
 
+import numba
 import numpy as np
 
 FS = 1.82e6
@@ -20,6 +21,36 @@ FS = 1.82e6
 
 class LoopError(ValueError):
     pass
+
+
+@numba.njit(cache=False)
+def _phase_table(drive, a_dac_vref, b, p1, p2, g1, swing, offset, first_bit, states):
+    """The three equations, one clock at a time, for each column of `drive` (a_in U).
+
+    Compiled, so a 65,536-clock capture takes milliseconds; it runs the same
+    floating-point operations in the same order as the equations read, so
+    its bits are those of plain Python.
+    """
+    count, rows = drive.shape
+    bits = np.empty((count, rows))
+    kept = count if states else 0
+    a_record = np.empty((kept, rows))
+    b_record = np.empty((kept, rows))
+    for row in range(rows):
+        a_prev = 0.0
+        b_prev = 0.0
+        d_prev = first_bit
+        for n in range(count):
+            b_now = min(max(p2 * b_prev + b * a_prev, -swing), swing)
+            a_now = min(max(p1 * a_prev + a_dac_vref * d_prev - drive[n, row] - g1 * b_now,
+                            -swing), swing)
+            d_now = 1.0 if b_now + offset >= 0.0 else -1.0
+            bits[n, row] = d_now
+            if states:
+                a_record[n, row] = a_now
+                b_record[n, row] = b_now
+            a_prev, b_prev, d_prev = a_now, b_now, d_now
+    return bits, a_record, b_record
 
 
 def run(params, inputs, seeds=None, first_bit=1.0, states=False):
@@ -41,26 +72,11 @@ def run(params, inputs, seeds=None, first_bit=1.0, states=False):
         noise = np.stack([np.random.default_rng(seed).standard_normal(count) for seed in seeds])
         inputs = inputs + params.noise * noise
 
-    a_in, a_dac, b, p1, p2 = params.a_in, params.a_dac, params.b, params.p1, params.p2
-    g1, vref, swing, offset = params.g1, params.vref, params.swing, params.offset
-    drive = a_in * inputs.T
-
-    bits = np.empty((count, rows))
-    if states:
-        a_record = np.empty((count, rows))
-        b_record = np.empty((count, rows))
-    a_prev = np.zeros(rows)
-    b_prev = np.zeros(rows)
-    d_prev = np.full(rows, first_bit)
-
-    for n in range(count):
-        b_now = np.clip(p2 * b_prev + b * a_prev, -swing, swing)
-        a_now = np.clip(p1 * a_prev + a_dac * vref * d_prev - drive[n] - g1 * b_now, -swing, swing)
-        d_now = np.where(b_now + offset >= 0.0, 1.0, -1.0)
-        bits[n] = d_now
-        if states:
-            a_record[n], b_record[n] = a_now, b_now
-        a_prev, b_prev, d_prev = a_now, b_now, d_now
+    drive = np.ascontiguousarray(params.a_in * inputs.T)
+    bits, a_record, b_record = _phase_table(
+        drive, float(params.a_dac * params.vref), float(params.b), float(params.p1),
+        float(params.p2), float(params.g1), float(params.swing), float(params.offset),
+        float(first_bit), bool(states))
 
     if states:
         return bits.T, a_record.T, b_record.T

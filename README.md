@@ -189,7 +189,7 @@ The table below lists where each part of the design is kept.
 | benches/ | ngspice decks and bench scripts: tone, ota_ac, settle, latch, offset, startup, trim, trim_step, model, ota_alone, the long tone records and the configurations run outside CI |
 | sizing/ | Device sweeps, gm/ID tables, output-conductance fit and switch sweep |
 | masbpres/ | Measurement code: bitstream, tone bin and phase, ideal loop, transitions, power, ring and its fit, trim code choice and bit weights, block runs, the SNDR estimator and the production trim procedure |
-| masbpres/model/ | Behavioural model: the loop, its parameters and the idle capture |
+| masbpres/model/ | Behavioural model: the loop (compiled with Numba), its parameters, their assembly from block runs and the idle capture |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | tests/ | Unit tests, the planted faults (tests/faults/) and the procedure's test streams (tests/cases/trim/, written by tools/make_trim_cases.py) |
 | tools/ | CPU table, plots, results and crossing tables, the long-record comparison, the trim cases and the procedure's accuracy |
