@@ -257,14 +257,12 @@ captures of a noisy part (status 3), and truncated, stuck and garbled streams
 and one with a missing line. Every case passes, and none is listed as a miss.
 
 The accuracy below was printed by `make trim_accuracy` (tools/trim_accuracy.py)
-on the code of the commit that follows 1072c59, the one that compiles the
-model loop (the loop's bits are unchanged, so the run's parts and their
-streams are those of that code). It trims 48 model parts captured at code 16
+on the code of commit 1d53ed6. It trims 48 model parts captured at code 16
 and 27 C, with g errors spread evenly over -4.4 % to +4.4 %, leaks up to
 6e-4, a, b and g mismatch up to 3 %, quantizer offsets up to 10 mV and
 1.25 mV rms of input-referred noise a sample, kT/C and OTA1 noise together.
 That is above the 0.93 to 1.20 mV that the model bench's block runs gave at
-the four corners, and above the 0.58 mV of kT/C noise alone with which an
+the four corners (CI run of commit 1c7c81b), and above the 0.58 mV of kT/C noise alone with which an
 earlier run (code of commit 07044fe) gave 0.0103 % worst and 0.0039 % rms
 with 128 captures a part. It compares the estimate of g at the capture code
 with the model's true g.
@@ -277,7 +275,7 @@ Rms error of the estimate of g                   0.0059 % of g
 Captures a part (first estimate and confirm)     195.1 mean, 289 worst
 Worst error of g after trim, at 27 C             0.147 % of g
 Parts refused                                    0 of 48
-CPU time a part                                  11.8 s mean, 15.9 s worst
+CPU time a part                                  3.2 s mean, 4.5 s worst
 ================================================ ===========
 
 The worst error is within the 0.025 % that the trim bench assumes when it
