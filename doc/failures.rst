@@ -321,8 +321,11 @@ refused every idle capture of that part for a constant run of 1,361 samples.
 The model bench stopped on the refusal, and signoff counts a stopped bench as
 no catch. A refused part is a result of the procedure, so the bench now keeps
 it at mid-code, prints trim_refused and measures its SNDR there, which the
-sndr row judges. On a patched copy at tt the bench then printed trim_refused 3 and sndr_db
-42.01 dB (signoff sim of the model bench, outside CI).
+sndr row judges, and the own row trim_refused (at most 0) judges the refusals.
+On a copy of commit 3432abc with the fault's patch applied, `signoff sim` of
+the model bench at tt printed trim_refused 3, sndr_db 42.01 dB, and 34.37 and
+37.95 dB for the low and high parts, misses of the sndr, sndr_low_part,
+sndr_high_part and trim_refused rows.
 
 25 Model bench over its CPU budget
 ==================================

@@ -98,9 +98,12 @@ estimate.
 Every row above was met at every corner. That run ended in SIGNOFF FAIL for
 signoff/masbpres.toml: the planted fault of the DAC capacitors made the model
 bench stop instead of moving its SNDR, which counts as no catch
-(doc/failures.rst, section 24). The bench has since been changed to keep a
-refused part at mid-code, and that change has not had a fresh CI run; it
-stands in signoff/pending (model_fault). `signoff run signoff/ota.toml` ended
+(doc/failures.rst, section 24). The bench now keeps a refused part at
+mid-code and judges it by its SNDR there, and the own row trim_refused (at
+most 0) judges the refusals themselves; that row is not in the table above,
+which predates it. `signoff sim` of the model bench at tt on a copy of commit
+3432abc with the fault's patch applied printed trim_refused 3 and sndr_db
+42.01 dB, a miss of the sndr row. `signoff run signoff/ota.toml` ended
 in SIGNOFF PASS: zero DRC errors, an LVS match, 6,491.6 um2 of layout and the
 ota_alone gain of 75.675 dB at ss_hot on the extracted OTA. The faults of the
 Miller capacitors and of the open track ends were caught. Every process of
@@ -111,7 +114,8 @@ stopped at the failed sign-off before printing its CPU table.
 In-band SNDR after trim, from the model with coefficients from block runs at
 each corner, is 56.41 dB at tt and at least 56.41 dB at every corner (limit 54
 dB, stretch 56 dB), and the production procedure's worst error over 48 model
-parts is 0.0103 % of g (doc/datasheet.rst, sections 5 and 8).
+parts with 1.25 mV of noise a sample is 0.0143 % of g (doc/datasheet.rst,
+sections 5 and 8).
 
 ![Spectrum of the tone run](doc/tone_spectrum.png)
 
