@@ -180,7 +180,8 @@ The comparison of the model with at least 8,192 transistor clocks at tt and
 single 2,048-clock record leaves three noise bins beside the tone, too few to
 resolve a 3 dB margin. The first attempt collapsed in all four records at
 gear 5e-4, and the second, at gear 1e-4, was stopped unfinished after 3.0 CPU
-hours a record (doc/failures.rst, section 18). It stays open in
+hours a record; a third, at the same setting, was still running when this
+was written (doc/failures.rst, section 18). It stays open in
 signoff/pending. The model is held against the transistors in CI on the
 455 kHz bin, its phase and the bits of the 224-clock tone record (rows
 model_agreement, model_phase and model_bits).

@@ -252,7 +252,11 @@ bench's setting (gear at reltol 1e-4), at about 5 CPU s a clock on an idle
 host. The second attempt, at that setting, ran the four records for 3.0 CPU
 hours each on a host shared with a sign-off run, where a clock costs more, and
 they had not finished when they were stopped so that the sign-off run could
-end. The comparison stays open in signoff/pending (long_tone).
+end. A third attempt at the same setting, from a fresh clone of commit 1072c59
+on a host with no sign-off run (`make long_tone`, started at 22:24 on 22
+December 2026), had run 2.4 CPU hours a record without a result when this
+section was last written. The comparison stays open in signoff/pending
+(long_tone).
 
 19 Block-run noise deck settled in a wrong operating point
 ==========================================================

@@ -177,7 +177,7 @@ Targets outside CI are listed below.
 |---|---|
 | `make layout` | build/gds/ota.gds and the merged extraction |
 | `make crossings` | each block's shortest bench at the corner crossings, written to doc/crossings_table.rst (doc/corners.rst) |
-| `make long_tone` | four 2,048-clock transistor records at tt and -3 dBFS against the model on the in-band noise, about three hours on four cores |
+| `make long_tone` | four 2,048-clock transistor records at tt and -3 dBFS against the model on the in-band noise, over three hours on four cores |
 | `make trim_accuracy` | worst and rms error of the procedure's estimate of g over 48 model parts |
 | `make schematic_ota` | the OTA rows with the schematic OTA, for the datasheet's side-by-side table |
 | `make datasheet RUN=...` | the datasheet's results and SNDR tables and its plots (SNDR against level, the model spectrum, g against code) from the runs of `make test` |
