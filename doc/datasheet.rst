@@ -112,8 +112,14 @@ capacitors stopped the model bench instead of moving its SNDR
 DRC errors, an LVS match, 6,491.6 um2 of layout, and the ota_alone gain row at
 75.675 dB, ss_hot, on the extracted layout). The fault of the Miller
 capacitors in signoff/masbpres.toml and the open track ends in
-signoff/ota.toml were caught. The rows and parts that are not met stand in
-signoff/pending.
+signoff/ota.toml were caught. The model bench now keeps a refused part at
+mid-code, and the own row trim_refused judges the refusals. In the sign-off
+run that `bash .ci/run` made in a fresh clone of commit acacc1e, which has
+that change, all 27 spec items were met at every corner with the model
+figures of the tables in this datasheet, the fault of the DAC capacitors was
+caught (sndr_db 41.64 dB to 42.01 dB at the four corners), and both
+configurations ended in SIGNOFF PASS. The rows and parts that are not met
+stand in signoff/pending.
 
 5 SNDR before and after trim
 ============================

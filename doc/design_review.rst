@@ -2,9 +2,9 @@
 .. design_review.rst  findings on the plan and where each is covered
 .. ----------------------------------------------------------------------------
 
-=====================
+======================
 masbpres design review
-=====================
+======================
 
 1 Findings on the plan
 ======================
@@ -185,4 +185,89 @@ gave the three findings below.
 |     | bins in 450 to 460 kHz beside the tone,   |          | -3 dBFS with tone phases 0, 45, 90 and   | Not yet run to the end: the records were    |
 |     | too few to resolve a 3 dB margin.         |          | 135 degrees are pooled and compared with | stopped unfinished, and the comparison      |
 |     |                                           |          | the model on the in-band noise.          | stays open in signoff/pending (long_tone).  |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+
+6 Review of the landed model, trim and datasheet
+================================================
+
+A reading of the landed cells, benches, model, production procedure and
+documents, with short runs of the trim bench and the model, gave the four
+findings below. None is mended yet, and each stands in signoff/pending.
+
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| No. | Failing case                              | Severity | Fix taken                                | Covered by                                  |
++=====+===========================================+==========+==========================================+=============================================+
+| R24 | The code is found at 27 C, so a part may  | high     | A row of the project's own that adds the | Not built yet (pending: trim_worst_part).   |
+|     | sit half a step (0.15 %) plus the         |          | worst residual at 27 C, of either sign,  |                                             |
+|     | estimate error off there. With code 16    |          | to the drift that the trim bench         |                                             |
+|     | held, g drifts -0.044 % to -0.048 % from  |          | measures at each corner, sample and the  |                                             |
+|     | 27 C to ss_hot on the extracted OTA, so a |          | ff 125 C crossing, held within 0.2 %;    |                                             |
+|     | part at the edge of a step sits near      |          | the OTA gain raised at hot until it      |                                             |
+|     | 0.21 % hot, which the six samples near    |          | holds.                                   |                                             |
+|     | mid-step never show.                      |          |                                          |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R25 | Below about -50 dBFS the leaky loop locks | high     | SNDR against level with the noise on and | Not built yet (pending: dead_zone).         |
+|     | into an alternating cycle and the band    |          | the dynamic range stated; a dither that  |                                             |
+|     | holds nothing; the stop-band dither that  |          | keeps 54 dB at -3 dBFS, compared at the  |                                             |
+|     | breaks it gave 50.4 dB at -3 dBFS in the  |          | input and at the quantizer in the model; |                                             |
+|     | worst record, below the 54 dB row.        |          | one transistor run at small input.       |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R26 | The procedure asks 128 to 289 captures a  | medium   | A fit of the loop's known noise transfer | Not built yet (pending: one_capture_trim).  |
+|     | part (4.6 to 10.4 s of tester time) and   |          | over the dither-free stop band, so that  |                                             |
+|     | exits 3 on the one capture that the       |          | one capture gives a code with a stated   |                                             |
+|     | specification describes, because its fit  |          | accuracy; the tester time stated.        |                                             |
+|     | uses 2 kHz on either side of the notch.   |          |                                          |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R27 | The OTA1 noise is referred through (CIN + | low      | Each source injected at its own node of  | Not built yet (pending: noise_estimate).    |
+|     | CDAC + CG + CI1)/CIN = 10 where the       |          | the loop equations, each term tested     |                                             |
+|     | charge kept on CI1 gives 6, and the kT/C  |          | against a known answer, and the          |                                             |
+|     | of CAB, OTA1's noise in its hold phase    |          | datasheet's noise table from that.       |                                             |
+|     | and OTA2's noise are left out; the total  |          |                                          |                                             |
+|     | is about 1.2 to 1.45 mV at tt, not 1.08   |          |                                          |                                             |
+|     | mV.                                       |          |                                          |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+
+7 Review of the plan for the decimating mixer
+=============================================
+
+A reading of the plan for the decimating mixer (design plan, section 8) and of
+the pieces of work that follow it gave the findings below. The mixer is not
+built yet, and it stands in signoff/pending.
+
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| No. | Failing case                              | Severity | Fix taken                                | Covered by                                  |
++=====+===========================================+==========+==========================================+=============================================+
+| R28 | A configuration of kind block was         | none     | The project's rule for logic stands: the | Not built yet (pending: mixer).             |
+|     | proposed for the mixer, apart from the    |          | mixer's bench and flow script are        |                                             |
+|     | modulator's rows. That is a choice of     |          | command benches with no_corners in       |                                             |
+|     | route, not a failing case.                |          | signoff/masbpres.toml, their rows at one |                                             |
+|     |                                           |          | corner, and the logic fault fails the    |                                             |
+|     |                                           |          | bench's row.                             |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R29 | No ngspice run contains the mixer, and    | high     | The mixer's RTL co-simulated in the tone | Not built yet (pending: mixer).             |
+|     | the tone run's 256 clocks give four       |          | deck through d_cosim on the transistor   |                                             |
+|     | output words, all inside the FIR's        |          | DOUT; every CIC word against the model   |                                             |
+|     | start-up.                                 |          | on the run's own bits, and the magnitude |                                             |
+|     |                                           |          | of the words inside clocks 33 to 256     |                                             |
+|     |                                           |          | within 1 dB of ideal.                    |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R30 | A 0.5 dB limit on the chain's SNDR loss   | medium   | Loss at most 0.1 dB, and rows on the     | Not built yet (pending: mixer).             |
+|     | passes a filter of 18.7 dB stop band, and |          | committed taps with the CIC response:    |                                             |
+|     | ripple moves SNDR not at all.             |          | ripple, FIR stop band and CIC rejection; |                                             |
+|     |                                           |          | the tap generator tested.                |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R31 | The CI run is already over its CPU        | medium   | Bench runs of a few thousand clocks with | Not built yet (pending: mixer, run_time).   |
+|     | budget, and the flow and a long bench     |          | committed bitstreams, the IHP track      |                                             |
+|     | would add to it.                          |          | pitches for routing, a small die, and    |                                             |
+|     |                                           |          | the mixer in CI's CPU table.             |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R32 | A dither capacitor at the quantizer's     | medium   | The dither at the quantizer is sized in  | Not built yet (pending: dead_zone).         |
+|     | input loads INT2, is sampled by CG into   |          | the model only, and one built later      |                                             |
+|     | INT1, and is held off the decision by     |          | enters behind the preamp's input pair.   |                                             |
+|     | OTA2's feedback.                          |          |                                          |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R33 | CIC words whose 94-clock support reaches  | medium   | Only words whose whole support lies in   | Not built yet (pending: mixer).             |
+|     | before clock 33 read start-up, up to 1.35 |          | clocks 33 to 256, against the same words |                                             |
+|     | dB low from an ideal loop.                |          | of the ideal loop on the bench's         |                                             |
+|     |                                           |          | stimulus.                                |                                             |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+

@@ -350,3 +350,39 @@ to 112.3 CPU s on the same host. Away from tt the bench makes the ring and
 block runs twice, at 27 C and 1.2 V for the trim and at the corner, and those
 transistor runs alone are near 2 x 95 CPU s on that host, above the budget;
 the run_time row of signoff/pending carries the figures of the CI run.
+
+On the code of commit acacc1e, `signoff sim` of the model bench at ss_hot took
+219.5 CPU s on an eight-core host that also ran four long transistor records:
+the rings 53.2 CPU s at 27 C and 58.3 at the corner, the integrator
+transients 51.3 and 42.0, and the noise runs and the model the remaining
+15. Two more attempts were measured on that bench's own decks at ss, 27 C and
+1.2 V, run alone in ngspice on the same host. The counts of time points and
+Newton iterations are the firm figures, because the CPU time of one iteration
+varied by a quarter between runs on that host.
+
+The first merged the integrator transient into the ring deck. One power-up
+drove INT1 and INT2 in their closed loop with random inputs and DAC levels
+for seven clocks, while the output common mode settled, and then let the
+resonator ring free with D held for ten more. That took 75.2 CPU s (5,940
+time points, 19,761 iterations) against 103.6 for the ring (55.4 CPU s, 5,179
+points, 17,182 iterations) and the integrator transient (48.2 CPU s, 3,549
+points, 11,197 iterations) run apart. Even so the bench away from tt would
+need about 2 x 75 CPU s of transistor runs and 15 of model, about 170 against
+its 120, and the tone bench's model part about 78 against its 60. The design
+plan fits each integrator from a transient of its own, so the merged deck was
+not taken in.
+
+The second loosened the ring's integration. A truncation-error tolerance of
+20 (trtol, 7 by default) gave 5,077 time points against 5,179, so the
+truncation error is not what sets the steps. Without the breakpoint grid the
+ring took 2,475 time points, but 13,076 iterations against 17,182 and 44.2
+CPU s against 53.4, and g moved by -0.0153 % of g, three times the 0.005 %
+asked of a ring setting. The 1 ns grid puts 3,438 of the ring's 5,178 time
+points in the 25 ns after the CLK edges, but large steps need more Newton
+iterations, so the grid costs about a sixth of the ring's CPU time.
+
+One ring is therefore about 45 to 55 CPU s on these decks, and the model
+bench makes two rings and two integrator transients away from tt. Neither
+its 2 CPU minutes a corner nor the 1 CPU minute of the tone bench's model part
+can be met while a transistor clock of INT1 and INT2 costs about 3 CPU s. Both
+stay open in signoff/pending (run_time) with the figures above.

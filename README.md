@@ -96,20 +96,21 @@ estimate.
 | sndr_high_part | in-band SNDR at -3 dBFS after trim of a model part whose g is 4.2 % high at 27 C (code near 2), worst of 8 records, model | at least 54 | 56.36 dB | ss_cold | met on the schematic | model, block runs on transistors, extracted OTA |
 
 Every row above was met at every corner. That run ended in SIGNOFF FAIL for
-signoff/masbpres.toml: the planted fault of the DAC capacitors made the model
-bench stop instead of moving its SNDR, which counts as no catch
+signoff/masbpres.toml, because the planted fault of the DAC capacitors made
+the model bench stop instead of moving its SNDR, which counts as no catch
 (doc/failures.rst, section 24). The bench now keeps a refused part at
 mid-code and judges it by its SNDR there, and the own row trim_refused (at
-most 0) judges the refusals themselves; that row is not in the table above,
-which predates it. `signoff sim` of the model bench at tt on a copy of commit
-3432abc with the fault's patch applied printed trim_refused 3 and sndr_db
-42.01 dB, a miss of the sndr row. `signoff run signoff/ota.toml` ended
-in SIGNOFF PASS: zero DRC errors, an LVS match, 6,491.6 um2 of layout and the
-ota_alone gain of 75.675 dB at ss_hot on the extracted OTA. The faults of the
-Miller capacitors and of the open track ends were caught. Every process of
-the run took 381.7 CPU minutes on a host shared with other long runs, against
-the 150 of the run-time budget (signoff/pending, run_time), and `make test`
-stopped at the failed sign-off before printing its CPU table.
+most 0, not in the table above, which predates it) judges the refusals. In
+the fresh-clone CI run of commit acacc1e, which has that change, every spec
+item (27 of 27) was met at every corner with the same model figures as
+above, the fault was caught with sndr_db between 41.64 and 42.01 dB at the
+four corners, and both signoff/masbpres.toml and signoff/ota.toml ended in
+SIGNOFF PASS. signoff/ota.toml has zero DRC errors, an LVS match, 6,491.6 um2
+of layout and the ota_alone gain of 75.675 dB at ss_hot on the extracted OTA,
+and its faults of the Miller capacitors and of the open track ends were
+caught. A run of that commit held to two cores took 95 minutes and 184.7 CPU
+minutes for every process, against the 150 of the run-time budget
+(signoff/pending, run_time).
 
 In-band SNDR after trim, from the model with coefficients from block runs at
 each corner, is 56.41 dB at tt and at least 56.41 dB at every corner (limit 54
