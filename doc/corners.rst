@@ -90,7 +90,7 @@ sample at ff and 125 C can fall outside the limit. The case is listed here and
 not judged in CI.
 
 2.5 Model at the hot ff crossings
---------------------------------
+---------------------------------
 
 The leaks of both integrators are largest with ff transistors at 125 C, where
 the OTA gain is lowest, so the model bench was run once at ff_hot_low and
@@ -99,13 +99,13 @@ ff_hot_high (`signoff sim benches/crossings.toml model`, code of commit
 printed. Every figure is from the model, with its coefficients from the
 bench's block runs at 27 C and 1.2 V and at the crossing.
 
-=========== ========= ========= ========= ========= ======== =============== ===============
-Crossing    1 - p1    1 - p2    g error   Code      SNDR     -4.2 % part     +4.2 % part
-                                at code 16          (dB)     code, SNDR (dB) code, SNDR (dB)
-=========== ========= ========= ========= ========= ======== =============== ===============
-ff_hot_low  7.9e-4    9.7e-4    -0.182 %  16        56.40    31, 56.66       3, 56.69
-ff_hot_high 7.4e-4    9.1e-4    -0.175 %  16        57.06    31, 56.47       3, 56.72
-=========== ========= ========= ========= ========= ======== =============== ===============
+=========== ======== ======== ========== ==== ======== =============== ===============
+Crossing    1 - p1   1 - p2   g error    Code SNDR     -4.2 % part     +4.2 % part
+                              at code 16      (dB)     code, SNDR (dB) code, SNDR (dB)
+=========== ======== ======== ========== ==== ======== =============== ===============
+ff_hot_low  7.9e-4   9.7e-4   -0.182 %   16   56.40    31, 56.66       3, 56.69
+ff_hot_high 7.4e-4   9.1e-4   -0.175 %   16   57.06    31, 56.47       3, 56.72
+=========== ======== ======== ========== ==== ======== =============== ===============
 
 The leaks are three to four and a half times those at ss_hot (1.8e-4 and
 3.2e-4), yet the SNDR stays near the 56.41 dB to 56.73 dB of the four corners

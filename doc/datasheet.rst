@@ -165,16 +165,24 @@ records at each level, with the input alone and with the production
 procedure's stop-band dither added (0.2 VREF rms, 40 kHz to 100 kHz on either
 side of fs/4). The spectrum is record 1 at -3 dBFS.
 
-With the input alone the model peaks at 53.9 dB at -5 dBFS (the worst record,
-in steps of 5 dB) and falls linearly down to -45 dBFS. Below about -50 dBFS
+With the input alone the worst record peaks at 53.95 dB at -5 dBFS in the
+sweep's 5 dB steps (56.41 dB at the -3 dBFS of the sndr row) and falls about
+1.35 dB for every dB below that, to -0.2 dB at -45 dBFS. Below about -50 dBFS
 the leaky loop locks into the alternating (fs/2) limit cycle and the band
 holds nothing, neither signal nor noise, which the estimator refuses as a
 record with nothing in band (crosses in the plot). The stop-band dither
-breaks that limit cycle, and the model then follows the tone down to -80 dBFS
-at a cost of 1.4 dB at -5 dBFS. The dead zone is a figure of the
-model alone, and no transistor run at small input was made. A system that
-needs the macro below -50 dBFS should add such a dither, outside the band, at
-the input.
+breaks that cycle, and with it the SNDR stays above 0 dB down to about
+-57 dBFS (1.42 dB at -55 dBFS, -3.76 dB at -60 dBFS). It costs 1.4 dB at
+-5 dBFS and 5.0 dB at -3 dBFS, where the worst record falls to 51.40 dB, below
+the 54 dB of the sndr row (51.69 dB at ss_hot and 50.75 dB at the ff_hot_low
+crossing). That dither is therefore no remedy in normal operation, and a
+dither that breaks the cycle and keeps 54 dB at -3 dBFS is not designed yet
+(signoff/pending, dead_zone). The dead zone is a figure of the model alone,
+and no transistor run at small input was made. The figures of this paragraph
+were computed with tools/plot_model.py's level sweep on the model-bench
+folders of `signoff sim` at tt and ss_hot and at the ff_hot_low crossing, on
+the code of commit 209f7bb. That tt run gave the same trim codes and SNDR
+figures as the plotted run.
 
 .. image:: sndr_level.png
 
@@ -368,3 +376,11 @@ ff_cold 0.507     19.4                   12.33            0.855     0.994      6
 Thermal noise is therefore 9 to 12 dB below the shaped quantization noise at
 -3 dBFS, and the SNDR is set by the loop. The noiseless ideal model gives
 56.93 dB and the noisy model with block-run coefficients 56.4 dB to 56.7 dB.
+
+The estimate is incomplete. It refers OTA1's noise to the input through
+(CIN + CDAC + CG + CI1)/CIN = 10, where the charge kept on CI1 gives
+(CIN + CDAC + CG)/CIN = 6, and it leaves out the kT/C noise of CAB, OTA1's
+noise in its holding phase, which CAB samples, and OTA2's noise, each of
+which reaches the input through its own transfer. A corrected estimate with a
+term for every source is not built yet and stands in signoff/pending
+(noise_estimate).

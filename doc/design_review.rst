@@ -208,9 +208,11 @@ findings below. None is mended yet, and each stands in signoff/pending.
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
 | R25 | Below about -50 dBFS the leaky loop locks | high     | SNDR against level with the noise on and | Not built yet (pending: dead_zone).         |
 |     | into an alternating cycle and the band    |          | the dynamic range stated; a dither that  |                                             |
-|     | holds nothing; the stop-band dither that  |          | keeps 54 dB at -3 dBFS, compared at the  |                                             |
-|     | breaks it gave 50.4 dB at -3 dBFS in the  |          | input and at the quantizer in the model; |                                             |
-|     | worst record, below the 54 dB row.        |          | one transistor run at small input.       |                                             |
+|     | holds nothing. The stop-band dither that  |          | keeps 54 dB at -3 dBFS, compared at the  |                                             |
+|     | breaks it gives 51.40 dB at -3 dBFS at tt |          | input and at the quantizer in the model; |                                             |
+|     | in the worst record (50.75 dB at the      |          | one transistor run at small input.       |                                             |
+|     | ff_hot_low crossing), below the 54 dB     |          |                                          |                                             |
+|     | row.                                      |          |                                          |                                             |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
 | R26 | The procedure asks 128 to 289 captures a  | medium   | A fit of the loop's known noise transfer | Not built yet (pending: one_capture_trim).  |
 |     | part (4.6 to 10.4 s of tester time) and   |          | over the dither-free stop band, so that  |                                             |

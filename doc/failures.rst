@@ -312,8 +312,10 @@ cycle that a leaky resonator holds at small inputs, and the band held nothing
 but rounding, whose ratio the estimator returned as a figure. The estimator
 now refuses a record whose in-band power is below 1e-15 of a full-scale tone.
 With the production procedure's stop-band dither added to the input the loop
-follows the tone down to -80 dBFS, at a cost of about 4 dB at -3 dBFS
-(datasheet, section 6). The dead zone is a finding of the model alone; no
+follows the tone down to -80 dBFS, with SNDR above 0 dB down to about
+-57 dBFS, but at -3 dBFS the worst record at tt falls from 56.41 to 51.40 dB,
+below the 54 dB of the sndr row (datasheet, section 6). The dither is not a
+remedy yet, and the dead zone stays open in signoff/pending (dead_zone). The dead zone is a finding of the model alone; no
 transistor run at small input was made.
 
 24 Planted DAC fault stopped the model bench
