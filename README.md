@@ -118,6 +118,12 @@ dB, stretch 56 dB), and the production procedure's worst error over 48 model
 parts with 1.25 mV of noise a sample is 0.0143 % of g (doc/datasheet.rst,
 sections 5 and 8).
 
+What is not met or not built yet stands in signoff/pending, which CI prints:
+the run-time budgets, the mixer to baseband, the worst part that the trim can
+leave over temperature, the dead zone below about -50 dBFS (the stop-band
+dither that breaks it costs 5 dB at -3 dBFS on the model), a production trim
+from one capture and a noise estimate with a term for every source.
+
 ![Spectrum of the tone run](doc/tone_spectrum.png)
 
 The plot shows the spectrum of the 224 bits of clocks 33 to 256 of the tone run
