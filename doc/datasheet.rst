@@ -188,17 +188,37 @@ figures as the plotted run.
 
 .. image:: model_spectrum.png
 
-The comparison of the model with at least 8,192 transistor clocks at tt and
--3 dBFS (`make long_tone`: four records of 2,048 clocks with tone phases 0,
-45, 90 and 135 degrees, pooled on the in-band noise) has not been made. A
-single 2,048-clock record leaves three noise bins beside the tone, too few to
-resolve a 3 dB margin. The first attempt collapsed in all four records at
-gear 5e-4, and the second, at gear 1e-4, was stopped unfinished after 3.0 CPU
-hours a record; a third, at the same setting, was still running when this
-was written (doc/failures.rst, section 18). It stays open in
-signoff/pending. The model is held against the transistors in CI on the
-455 kHz bin, its phase and the bits of the 224-clock tone record (rows
-model_agreement, model_phase and model_bits).
+The model was compared with 8,192 transistor clocks at tt and -3 dBFS by
+`make long_tone` in a fresh clone of commit acacc1e (23 December 2026): four
+records of 2,048 clocks (clocks 33 to 2,080 after power-up) with tone phases 0,
+45, 90 and 135 degrees at bin 514 (456.8 kHz), transistors with the extracted
+OTA, against the model on the same stimulus with the coefficients of the
+model bench's block runs at tt. Both sides are noiseless, because ngspice's
+devices are silent in transient. tools/long_compare.py pools the four
+records on the noise and distortion bins of the band, with 4 bins on either
+side of the tone left out, and on a wider band of 440 kHz to 470 kHz. The
+table below gives what it printed.
+
+============================= ============ ============ ======== ===========
+Band                          Noise bins   Transistors  Model    Model less
+                              (4 records)  (dB)         (dB)     transistors
+============================= ============ ============ ======== ===========
+450 kHz to 460 kHz            12           59.62        60.86    +1.24 dB
+440 kHz to 470 kHz            96           44.02        44.53    +0.52 dB
+============================= ============ ============ ======== ===========
+
+The tone bin of each record agrees within 0.005 dB, and 132 to 438 of each
+record's 2,048 bits differ between model and transistors, the first at clock
+33 to 76. Twelve noise bins scatter by about 1 dB, and single records spread
+from 58.7 dB to 60.6 dB on transistors and from 57.3 dB to 70.6 dB on the
+model, so the in-band figures agree within their scatter, and over the 96
+bins of the wider band the model is 0.5 dB optimistic. Taken at face value,
+the 1.24 dB would bring the sndr row's 56.41 dB at tt to about 55.2 dB,
+still above its 54 dB limit and below the 56 dB stretch figure. In CI the
+model is held against the transistors on the 455 kHz bin, its phase and the
+bits of the 224-clock tone record (rows model_agreement, model_phase and
+model_bits). The long records took 5.2 CPU hours each (doc/failures.rst,
+section 18).
 
 7 Trim
 ======

@@ -181,10 +181,11 @@ gave the three findings below.
 |     | A 0.05 % estimator sets a part one code   |          | many model parts is stated against the   |                                             |
 |     | off unseen.                               |          | model's true g.                          |                                             |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
-| R23 | A 2,048-clock record leaves three noise   | low      | Four records of 2,048 clocks at tt and   | make long_tone (tools/long_compare.py).     |
-|     | bins in 450 to 460 kHz beside the tone,   |          | -3 dBFS with tone phases 0, 45, 90 and   | Not yet run to the end: the records were    |
-|     | too few to resolve a 3 dB margin.         |          | 135 degrees are pooled and compared with | stopped unfinished, and the comparison      |
-|     |                                           |          | the model on the in-band noise.          | stays open in signoff/pending (long_tone).  |
+| R23 | A 2,048-clock record leaves three noise   | low      | Four records of 2,048 clocks at tt and   | make long_tone (tools/long_compare.py), run |
+|     | bins in 450 to 460 kHz beside the tone,   |          | -3 dBFS with tone phases 0, 45, 90 and   | on commit acacc1e: model 60.86 dB against   |
+|     | too few to resolve a 3 dB margin.         |          | 135 degrees are pooled and compared with | transistors 59.62 dB in band (12 noise      |
+|     |                                           |          | the model on the in-band noise.          | bins), 44.53 against 44.02 dB over 440 to   |
+|     |                                           |          |                                          | 470 kHz (datasheet, section 6).             |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
 
 6 Review of the landed model, trim and datasheet

@@ -248,15 +248,19 @@ finished 258 clocks at tt and ss_hot. All four stopped with 'timestep too
 small' and a NaN on the common-mode reference, at 144.1, 173.8, 233.2 and
 283.2 us, that is between clocks 260 and 515. A short run that finishes shows
 only that its own trajectory misses the NaN. The deck now keeps the tone
-bench's setting (gear at reltol 1e-4), at about 5 CPU s a clock on an idle
-host. The second attempt, at that setting, ran the four records for 3.0 CPU
-hours each on a host shared with a sign-off run, where a clock costs more, and
-they had not finished when they were stopped so that the sign-off run could
-end. A third attempt at the same setting, from a fresh clone of commit 1072c59
-on a host with no sign-off run (`make long_tone`, started at 22:24 on 22
-December 2026), had run 2.4 CPU hours a record without a result when this
-section was last written. The comparison stays open in signoff/pending
-(long_tone).
+bench's setting (gear at reltol 1e-4). The second attempt, at that setting,
+ran the four records for 3.0 CPU hours each on a host shared with a sign-off
+run and was stopped unfinished so that the sign-off run could end. A third,
+from a fresh clone of commit 1072c59 (`make long_tone`, started at 22:24 on 22
+December 2026), had run 4.2 CPU hours a record without a result when the
+session that started it ended, after a sign-off run had shared its host for
+80 minutes. The fourth, `make long_tone` in a fresh clone of commit acacc1e
+on an eight-core host with no sign-off run, finished all four records in
+5 hours 12 minutes of wall time and 74,577 CPU s, 5.2 CPU hours a record or
+9.0 CPU s a clock, nearly twice the 5 CPU s a clock expected from the tone
+bench. That is inside the bench's 330-minute limit with only
+18 minutes to spare, so the limit is now 480 minutes. The comparison is in
+the datasheet, section 6.
 
 19 Block-run noise deck settled in a wrong operating point
 ==========================================================

@@ -116,7 +116,10 @@ In-band SNDR after trim, from the model with coefficients from block runs at
 each corner, is 56.41 dB at tt and at least 56.41 dB at every corner (limit 54
 dB, stretch 56 dB), and the production procedure's worst error over 48 model
 parts with 1.25 mV of noise a sample is 0.0143 % of g (doc/datasheet.rst,
-sections 5 and 8).
+sections 5 and 8). Against four noiseless transistor records of 2,048 clocks
+at tt and -3 dBFS (`make long_tone` on commit acacc1e), the noiseless model
+reads 1.24 dB more in-band SNDR over the 12 noise bins of the band and 0.52 dB
+more over 440 to 470 kHz (datasheet, section 6).
 
 What is not met or not built yet stands in signoff/pending, which CI prints:
 the run-time budgets, the mixer to baseband, the worst part that the trim can
@@ -184,7 +187,7 @@ Targets outside CI are listed below.
 |---|---|
 | `make layout` | build/gds/ota.gds and the merged extraction |
 | `make crossings` | each block's shortest bench at the corner crossings, written to doc/crossings_table.rst (doc/corners.rst) |
-| `make long_tone` | four 2,048-clock transistor records at tt and -3 dBFS against the model on the in-band noise, over three hours on four cores |
+| `make long_tone` | four 2,048-clock transistor records at tt and -3 dBFS against the model on the in-band noise, about five hours on four cores (datasheet, section 6) |
 | `make trim_accuracy` | worst and rms error of the procedure's estimate of g over 48 model parts |
 | `make schematic_ota` | the OTA rows with the schematic OTA, for the datasheet's side-by-side table |
 | `make datasheet RUN=...` | the datasheet's results and SNDR tables and its plots (SNDR against level, the model spectrum, g against code) from the runs of `make test` |
