@@ -351,7 +351,7 @@ with estimated wiring, beside the same rows on the extracted layout, at the
 corner where each is worst and at tt. The schematic figures were printed by
 `make schematic_ota` (benches/schematic.toml) with the circuits of commit
 52a9abd, which the later commits leave unchanged, and the extracted figures
-by the sign-off run of the sign-off run that `bash .ci/run` made in a fresh clone of commit 1c7c81b on 22 December 2026.
+by the sign-off run that `bash .ci/run` made in a fresh clone of commit 1c7c81b on 22 December 2026.
 
 ============================== ============ ============ ============ ============ =====
 Row (worst corner)             Schematic tt Extracted tt Schematic,   Extracted,   Limit
