@@ -258,9 +258,16 @@ session that started it ended, after a sign-off run had shared its host for
 on an eight-core host with no sign-off run, finished all four records in
 5 hours 12 minutes of wall time and 74,577 CPU s, 5.2 CPU hours a record or
 9.0 CPU s a clock, nearly twice the 5 CPU s a clock expected from the tone
-bench. That is inside the bench's 330-minute limit with only
-18 minutes to spare, so the limit is now 480 minutes. The comparison is in
-the datasheet, section 6.
+bench. The host also ran model-bench runs for part of that time, and load
+inflates the CPU time of each process on it: in the fresh-clone CI run of
+commit c4bb3f9, at a load of about 9 on its eight cores, the tone bench took
+9,653 CPU s for four corners against about 6,100 in the run of acacc1e held to
+two cores, 1.6 times as much. The records were not rerun on an idle host, so
+how much of the 9.0 CPU s a clock is load was not measured. The run ended
+inside the bench's 330-minute limit with only 18 minutes to spare, so the
+limit is now 480 minutes; a cheaper integration setting for the tone deck
+(run_time in signoff/pending) would shorten these records
+too. The comparison is in the datasheet, section 6.
 
 19 Block-run noise deck settled in a wrong operating point
 ==========================================================
