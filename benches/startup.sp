@@ -1,26 +1,27 @@
 masbpres startup: CMFB from power-up and from either rail
 * ------------------------------------------------------------------------------
-* startup.sp  output common mode of both OTAs at clock 24
+* startup.sp  output common mode of both OTAs at clock 24, one case a run
 * ------------------------------------------------------------------------------
 .include cells/int1.sp
 .include cells/int2.sp
 
-* integration setting, one for every corner
-* Gear at reltol 1e-4 keeps the steps at the internal phase edges near 50 ps.
-* A larger step into an edge gives a NaN in the PSP model that no retry
-* recovers from, and every looser setting tried, with or without a grid of
-* breakpoints over the edges, stopped that way at some corner.
+* integration settings, two in one run, the same at every corner
+* Gear at reltol 1e-4 through the supply ramp and the first four clocks, where
+* a larger step into an internal edge gives a NaN in the PSP model that no
+* retry recovers from (doc/failures.rst, sections 15 and 26). From 3.4 us on,
+* reltol 5e-4 with the time-point grid below, checked at every corner against
+* gear at reltol 1e-4 (section 26).
 .options method=gear reltol=1e-4 rshunt=1e12 num_threads=1
 
 .param tclk   = {1/1.82e6}
 .param tramp  = 1u
 .param t24    = {tramp + 24*tclk - 5n}
+.param tend   = {t24 + 10n}
+
+* the case, set by benches/startup.py: force 0 starts from power-up, force 1
+* holds every OTA output at the rail (0 VSS, 1 VDD) until clock 1
 .param force  = 0
 .param rail   = 0
-.csparam t24  = {t24}
-.csparam tend = {t24 + 10n}
-.csparam thold = {tramp - 10n}
-.csparam vsup = {vdd}
 
 * supply and references, ramped together
 vvdd   vdd    0 pwl(0 0 {tramp} {vdd})
@@ -41,6 +42,11 @@ rinp   vcm inp 1k
 rinn   vcm inn 1k
 vclk   clk_s 0 pulse(0 {vdd} {tramp} 2n 2n {tclk/2 - 2n} {tclk})
 rclk   clk_s clk 100
+
+* time-point grid: corners every 1 ns over the 25 ns after each clock edge,
+* so that no large step is taken into the internal phase edges
+vgrid  grid 0 pwl(0n 0 1n 1 2n 0 3n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0 11n 1 12n 0 13n 1 14n 0 15n 1 16n 0 17n 1 18n 0 19n 1 20n 0 21n 1 22n 0 23n 1 24n 0 25n 1 {tclk/2} 0) r=0 td={tramp}
+rgrid  grid 0 1k
 rt4    vdd   trim4 1k
 rt3    trim3 0 1k
 rt2    trim2 0 1k
@@ -65,55 +71,22 @@ san    an hold go 0 release
 sbp    bp hold go 0 release
 sbn    bn hold go 0 release
 
-.control
-save v(ap) v(an) v(bp) v(bn) v(vcm)
-foreach case 0 1 2
-  if $case = 0
-    alterparam force = 0
-  else
-    alterparam force = 1
-  end
-  if $case = 1
-    alterparam rail = 1
-  else
-    alterparam rail = 0
-  end
-  reset
-  tran 20n $&tend
-  let vap = -9
-  let van = -9
-  let vbp = -9
-  let vbn = -9
-  let vcmn = -9
-  meas tran vap  find v(ap)  at=$&t24
-  meas tran van  find v(an)  at=$&t24
-  meas tran vbp  find v(bp)  at=$&t24
-  meas tran vbn  find v(bn)  at=$&t24
-  meas tran vcmn find v(vcm) at=$&t24
-  if vap < -1 | van < -1 | vbp < -1 | vbn < -1 | vcmn < -1
-    echo "startup: a measure failed in case $case"
-    quit 1
-  end
+* one analysis of the netlist, so that option changes the running task
+.tran 20n {tend}
 
-  * the held cases must really start from their rail
-  if $case > 0
-    let rail = 0
-    if $case = 1
-      let rail = vsup
-    end
-    let hap = -9
-    let hbn = -9
-    meas tran hap find v(ap) at=$&thold
-    meas tran hbn find v(bn) at=$&thold
-    if abs(hap - rail) > 0.05 | abs(hbn - rail) > 0.05
-      echo "startup: outputs not held at the rail in case $case"
-      quit 1
-    end
-  end
-  let cm1 = abs((vap + van)/2 - vcmn)*1000
-  let cm2 = abs((vbp + vbn)/2 - vcmn)*1000
-  echo "cm_error_mv = $&cm1"
-  echo "cm_error_mv = $&cm2"
-end
+.control
+* stop 1 at 3.4 us: phase 1 of clock 5, 73 ns before its phase-2 edge and
+* past the grid of its clock edge; it is set before the save line, which
+* takes the next number, and deleted before the run resumes, or the record
+* would end at once without an error
+stop when time > 3.4u
+save v(ap) v(an) v(bp) v(bn) v(vcm)
+run
+option reltol=5e-4
+delete 1
+resume
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(ap) v(an) v(bp) v(bn) v(vcm)
 .endc
 .end

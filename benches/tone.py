@@ -13,12 +13,19 @@ sys.path.insert(0, str(ROOT))
 
 from masbpres import batch, ideal_loop, measure  # noqa: E402
 from masbpres.model import loop, measured  # noqa: E402
+from masbpres.measure import MeasureError  # noqa: E402
 from masbpres.resonator import Resonator  # noqa: E402
 
 FIRST, LAST = 33, 256
+STOP = measure.clock_start(259)  # the deck's tstop: the ramp and 258 clocks
 IDEAL = 0.5
 COLUMNS = ["v(dout)", "i(vvdd)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.dp)", "v(xdut.dn)",
            "v(inp_s)", "v(inn_s)"]
+
+
+def record(path):
+    """The deck's record, which must reach its stop time."""
+    return measure.read_wrdata(path, COLUMNS, stop=STOP)
 
 
 def stimulus(time, columns):
@@ -62,7 +69,7 @@ def main():
     finally:
         (folder / "cpu_seconds.txt").write_text(f"{batch.cpu_seconds():.2f}\n")
 
-    time, columns = measure.read_wrdata(folder / "tone_wave.txt", COLUMNS)
+    time, columns = record(folder / "tone_wave.txt")
     begin, end = measure.clock_start(FIRST), measure.clock_start(LAST + 1)
 
     # bin and phase against the ideal loop
@@ -105,4 +112,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"tone: {error}")

@@ -171,6 +171,19 @@ devices, as locked, and two of the three seeds exceed it by their static offset
 alone. Seed 3 stopped after its first case with a collapsed time step at
 0.77 us, in the supply ramp, at gear reltol 1e-4 (doc/failures.rst, section 15).
 
+The same three seeds were run once more at ss_cold with the start-up bench's
+present setting, gear at reltol 1e-4 up to 3.4 us and reltol 5e-4 with a
+time-point grid after it, each case its own ngspice run (`signoff sim` with
+three samples, on the working tree of the change that brought that setting;
+doc/failures.rst, section 26). Seed 1 read 11.93, 11.89, 12.53 mV for OTA1
+and 6.98, 6.08, 6.33 for OTA2, seed 2 read 7.62, 8.34, 8.09 and 2.90, 2.52,
+2.61, within 0.11 mV of the table. Seed 3 finished its power-up case (0.41 and
+11.40 mV) and stopped with the same collapse at 0.765 us in the supply ramp
+of its second case, outputs held at VDD, where the setting is still gear at
+reltol 1e-4. The bench at this sample finishes under neither setting, nor
+with the KLU solver (doc/failures.rst, section 26); no other setting was
+tried on it.
+
 4 Trim pins swapped
 ===================
 

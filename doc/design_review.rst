@@ -128,9 +128,11 @@ could see and what they cost.
 |     | minutes on two cores.                     |          | fallback. A time-point grid keeps large  | still missed stand in signoff/pending       |
 |     |                                           |          | steps off the phase edges in the latch,  | (run_time) with their figures.              |
 |     |                                           |          | settle, offset and ring benches. Tone    |                                             |
-|     |                                           |          | and start-up keep gear at reltol 1e-4,   |                                             |
-|     |                                           |          | because every looser setting collapsed   |                                             |
-|     |                                           |          | (doc/failures.rst).                      |                                             |
+|     |                                           |          | and start-up run gear at reltol 1e-4     |                                             |
+|     |                                           |          | through the supply ramp and the first    |                                             |
+|     |                                           |          | four clocks, then reltol 5e-4 with the   |                                             |
+|     |                                           |          | grid, in one run, compared with gear     |                                             |
+|     |                                           |          | 1e-4 at every corner (doc/failures.rst). |                                             |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
 | R17 | `make tone` exits 1 on a fresh machine    | high     | The main job plots whenever the tone run | Both commands of the README run in a fresh  |
 |     | because a model row is not measured yet,  |          | leaves its bitstream and fails when it   | clone by .ci/run and by hand.               |

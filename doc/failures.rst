@@ -197,6 +197,7 @@ start-up corner against 2, so the run-time budget stays open. Gear at reltol
 5e-4 gave the same bits at tt at 20 % less CPU time but was not run at every
 corner. Even gear at reltol 1e-4 is not immune: one of three mismatch seeds
 of the start-up bench at ss_cold stopped in the supply ramp.
+Section 26 takes both decks to two settings in one run.
 
 16 Trim codes never reached the circuit
 =======================================
@@ -399,3 +400,83 @@ bench makes two rings and two integrator transients away from tt. Neither
 its 2 CPU minutes a corner nor the 1 CPU minute of the tone bench's model part
 can be met while a transistor clock of INT1 and INT2 costs about 3 CPU s. Both
 stay open in signoff/pending (run_time) with the figures above.
+
+26 Tone and start-up runs at a third above the CPU budget
+========================================================
+
+A fresh-clone run of .ci/run on commit acacc1e held to two cores took 184.7
+CPU minutes against the 150 of the run-time budget, 102 of them in the four
+tone runs and 28 in the four start-up runs, both at gear with reltol 1e-4 for
+the whole run (section 15). Both decks now change setting inside one ngspice
+run: gear at reltol 1e-4 through the supply ramp and the first four clocks,
+then, from 3.4 us (phase 1 of clock 5), reltol 5e-4 with the 1 ns time-point
+grid over the 25 ns after each clock edge that the latch, settle and offset
+benches use. The change is made by `option reltol=5e-4` while the run is
+paused by a stop condition, and takes effect only because the analysis is
+the netlist's `.tran` line started by `run`; the stop condition is deleted
+before `resume`, since one left standing pauses the run again at once and the
+record ends early without an error. Each bench therefore reads its record
+only up to its stop time, and fails with "the record ends at ... before its
+stop time" when the record is shorter (masbpres/measure.py, require_reach;
+tests/test_bench_records.py cuts a tone record at clock 88 and a start-up
+record 5 ns short). The start-up deck runs its three cases as three ngspice
+runs, one `.tran` line each, and its figures are now read in Python from the
+written record, at the same instants as before.
+
+Comparison with gear at reltol 1e-4 at every corner. `signoff sim` of the tone
+and start-up benches at tt, ss_hot, ss_cold and ff_cold on the working tree
+of this change, beside the same runs on a clone of commit c954a28, whose decks
+use gear 1e-4 throughout. Both tone sets ran at once, eight runs on an
+eight-core host; each start-up set ran beside four other transistor runs.
+ngspice CPU is the bench's CPU time less its model part.
+
+========= ======================== ======================== ================
+Corner    tone ngspice CPU s       accepted time points     bits 33 to 256
+          (1e-4 / switched)        (1e-4 / switched)
+========= ======================== ======================== ================
+tt        1,364.4 / 1,001.7 (73 %) 126,668 / 113,817        identical
+ss_hot    1,318.3 / 920.9 (70 %)   120,908 / 107,826        identical
+ss_cold   1,451.2 / 946.8 (65 %)   131,507 / 110,282        identical
+ff_cold   1,402.4 / 1,015.2 (72 %) 130,259 / 115,969        identical
+========= ======================== ======================== ================
+
+The tone figures are the same at every corner: tone error 0.0932 dB (tt,
+ss_hot, ss_cold) and -0.0670 dB (ff_cold), bin phase -122.01 and -120.26
+degrees, no stray transition, and the same count of bits that differ from the
+model (23, 35, 5 and 14). Supply power is the same to 0.1 uW (0.5587 against
+0.5588 mW at ss_cold). The start-up bench took 300.1, 285.5, 301.1 and 305.0
+CPU s against 358.6, 349.1, 368.6 and 358.4 (82 to 85 %), because a quarter of
+its 14.2 us runs before the switch. Its 24 common-mode errors moved by at most
+0.076 mV: at ss_hot all six read 0.07 mV higher (1.6954 against 1.6243 mV the
+largest), elsewhere within 0.06 mV, and the largest of the row is 6.5319 mV at
+ss_cold against 6.4851 (limit 10).
+
+Two other settings were run on the same decks in the same way and not taken.
+
+- reltol 7e-4 after the switch: tt stopped with the NaN at 116.4 us (clock
+  211); ss_cold finished with two bits (clocks 239 and 241) differing from
+  gear 1e-4; ss_hot and ff_cold finished with identical bits.
+- reltol 5e-4 after the switch with the KLU solver in place of Sparse: the
+  tone bits were identical at every corner, with the same time points. Its
+  ngspice CPU (774.8 to 838.5 s) was 15 to 18 % below the Sparse runs of the
+  table, which shared the host with the gear 1e-4 runs, and 7 % below a
+  Sparse run at 7e-4 beside it a time point (7.19 against 7.75 ms at ss_hot);
+  ngspice's rusage put its factor time at 0.33 ms a computed time point, the
+  Sparse run at 7e-4 at 0.58. The nominal start-up figures at the four
+  corners were within 0.001 mV of Sparse. But of the three ss_cold mismatch
+  samples of section 3.3 of doc/corners.rst, sample 2 stopped with the NaN at
+  0.667 us, in the supply ramp, and sample 3 at 13.64 us, after the switch,
+  where Sparse stopped only sample 3, in the ramp of its second case (below);
+  and the third case of sample 1 read 12.20 and 5.53 mV against 12.53 and
+  6.33 with Sparse. The kit's own start-up file keeps KLU off, so both decks
+  keep Sparse.
+
+Each corner is one trajectory: these runs show that the chosen setting
+finishes these eight runs with the figures above, not that it holds at other
+switch times, seeds or record lengths. The start-up bench at ss_cold with the
+three mismatch samples of doc/corners.rst, section 3.3, was run once with the
+chosen setting: samples 1 and 2 finished, and sample 3 finished its power-up
+case and stopped with the NaN at 0.765 us in the supply ramp of its second
+case (outputs held at VDD), before the switch, where the setting is the same
+gear 1e-4 as before. That sample stopped the same way at 0.77 us in the
+earlier run.

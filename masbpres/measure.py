@@ -39,8 +39,24 @@ def read_table(path):
     return header, table
 
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def require_reach(end, stop, what):
+    """Fail unless a record that ends at `end` reaches its stop time `stop`.
+
+    The slack, 1 ps and one part in 1e9, covers the digits that ngspice prints.
+    """
+    if not (np.isfinite(end) and np.isfinite(stop)) or stop <= 0:
+        raise MeasureError(f"{what}: record end {end} or stop time {stop} is not a time")
+    if end < stop - 1e-12 - 1e-9 * stop:
+        raise MeasureError(f"{what}: the record ends at {end:.6e} s, before its stop time "
+                           f"{stop:.6e} s")
+
+
+def read_wrdata(path, names, stop=None):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    With `stop`, the record must reach that time: ngspice ends a paused and
+    resumed run early without an error when a stop condition is left standing.
+    """
     try:
         header, table = read_table(path)
     except FileNotFoundError as error:
@@ -48,6 +64,8 @@ def read_wrdata(path, names):
     time = table[:, 0]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"waveform file {path}: time runs backwards")
+    if stop is not None:
+        require_reach(time[-1], stop, path)
     columns = {}
     lower = [h.lower() for h in header]
     for name in names:
