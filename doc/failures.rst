@@ -480,3 +480,55 @@ case and stopped with the NaN at 0.765 us in the supply ramp of its second
 case (outputs held at VDD), before the switch, where the setting is the same
 gear 1e-4 as before. That sample stopped the same way at 0.77 us in the
 earlier run.
+
+27 Whole CI run 3.6 CPU minutes over its budget
+===============================================
+
+`bash .ci/run` in a fresh clone of commit 07183bf, which brought the two
+settings of section 26, with CI=true, an empty HOME and a read-only copy of
+the shared documents beside it, held to two cores of an eight-core host with
+`taskset -c 0,1` and no other simulation on the host, exited 0 after
+4,779 s (79.7 minutes) of wall time. Both configurations ended in SIGNOFF PASS (27 of 27
+spec items of masbpres at every corner, both of its faults caught, and the
+OTA's layout fault caught), and 312 unit tests passed. Its CPU time over
+every process was 152.7 user and 0.9 system minutes, 153.6 CPU minutes
+against the 150 of the run-time budget. Because the run was held to two cores, its wall time is
+what a 2-core machine would take: about 80 minutes, inside the 120 that CI
+has there. The run of commit acacc1e held in the same way took 95 minutes and
+184.7 CPU minutes.
+
+The CPU table of the benches of masbpres (CPU s, all runs of a bench):
+
+========== ===== ========= ==================================================
+Bench      Runs  CPU s     Against its budget (design plan, section 7)
+========== ===== ========= ==================================================
+tone       4     4,202.6   998.2 to 1,112.7 a corner against 480; model part
+                           42.6 to 56.0 against 60
+startup    4     1,404.6   320.6 to 367.8 a corner against 120
+trim       24    1,291.3   longest run 85.1, several rings a run
+offset     12    395.6     longest 35.7 against 60
+trim_step  4     367.8     7 rings at tt (201.2), 2 elsewhere (51.7 to 62.1)
+model      4     361.3     60.8 to 104.2 a corner against 120
+ota_ac     6     212.4     longest 37.6 against 60
+settle     4     147.2     longest 41.5 against 60
+latch      4     113.0     longest 29.0 against 60
+all              8,495.7   141.6 CPU minutes
+========== ===== ========= ==================================================
+
+The rings of the model bench took 26.0 to 30.8 CPU s against 30 each. The
+remaining 12 CPU minutes of the run were spent outside the bench runs of the
+table: in the copies of the planted faults (404 s of wall time), the gm/ID
+tables, the layout and its extraction, the OTA configuration and the unit
+tests, which were not timed apart. Against the run of acacc1e the tone runs
+fell from about 102 to 70.0 CPU minutes and the start-up runs from about 28
+to 23.4. The model bench, its rings and the tone
+bench's model part, which the run_time row of signoff/pending gave as over
+their budgets from runs on a loaded eight-core host, are within them here,
+except one ring at 30.8 CPU s.
+
+The whole run is still 3.6 CPU minutes over its budget. The two looser
+settings of section 26 were the attempts at the tone and start-up decks that
+followed the one taken (reltol 7e-4 stopped at tt; KLU stopped two mismatch
+samples of the start-up bench); the first attempts at one looser setting for
+a whole run are in section 15. The run_time row of signoff/pending carries
+these figures.

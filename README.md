@@ -109,8 +109,14 @@ SIGNOFF PASS. signoff/ota.toml has zero DRC errors, an LVS match, 6,491.6 um2
 of layout and the ota_alone gain of 75.675 dB at ss_hot on the extracted OTA,
 and its faults of the Miller capacitors and of the open track ends were
 caught. A run of that commit held to two cores took 95 minutes and 184.7 CPU
-minutes for every process, against the 150 of the run-time budget
-(signoff/pending, run_time).
+minutes for every process, against the 150 of the run-time budget. The tone
+and start-up decks now run gear at reltol 1e-4 through the supply ramp and
+reltol 5e-4 with a time-point grid after it, in one ngspice run, with the same
+tone bits as gear 1e-4 throughout at every corner (doc/failures.rst, section
+26). The fresh-clone CI run of commit 07183bf, which brought that change,
+held to two cores, ended in SIGNOFF PASS for both configurations, took 79.7
+minutes and 153.6 CPU minutes, still 3.6 over the budget (section 27 there,
+and signoff/pending, run_time).
 
 In-band SNDR after trim, from the model with coefficients from block runs at
 each corner, is 56.41 dB at tt and at least 56.41 dB at every corner (limit 54
