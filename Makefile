@@ -15,7 +15,7 @@ EXTRACTED := build/extracted/ota_fingers.spice
 # Bench scripts run as python3 under signoff, so the venv leads the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv tables layout gds redraw tone unit signoff test cpu crossings long_tone trim_accuracy schematic_ota datasheet clean
+.PHONY: all venv tables layout gds redraw tone unit signoff test cpu crossings long_tone trim_accuracy schematic_ota datasheet ddc ddc_flow ddc_generated clean
 
 all: tables
 
@@ -75,6 +75,24 @@ redraw: gds
 tone: tables layout
 	signoff sim signoff/masbpres.toml tone --corner tt --out $(TONE_RUN)
 	$(PYTHON) tools/plot_tone.py $(TONE_RUN)/spec/tone/tt --out doc/tone_spectrum.png --label ", tt"
+
+# ------------------------------------------------------------------------------
+# Decimating mixer
+# ------------------------------------------------------------------------------
+
+# The logic bench and the stock flow, each once, as the sign-off run has them.
+ddc: venv
+	signoff sim signoff/masbpres.toml ddc --corner tt --out build/ddc
+
+ddc_flow: venv
+	signoff sim signoff/masbpres.toml ddc_flow --corner tt --out build/ddc_flow
+	$(PYTHON) tools/ddc_layout_png.py build/ddc_flow/spec/ddc_flow/tt/orfs --out doc/ddc_layout.png
+
+# The committed taps, their response and the bench streams, written again.
+ddc_generated: venv
+	$(PYTHON) tools/ddc_taps.py
+	$(PYTHON) tools/ddc_cases.py
+	$(PYTHON) tools/plot_ddc.py --out doc/ddc_response.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -9,13 +9,12 @@ import dataclasses
 import json
 import os
 import pathlib
-import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from masbpres import production_trim, sndr  # noqa: E402
+from masbpres import baseband, batch, production_trim, sndr  # noqa: E402
 from masbpres.model import idle, loop, measured, parameters  # noqa: E402
 from masbpres.resonator import Resonator  # noqa: E402
 
@@ -25,11 +24,6 @@ TRIM_VDD = 1.2
 # model parts whose capacitor ratio puts g about 4.2 % low and high at 27 C
 PART_SHIFTS = {"low_part": -0.042, "high_part": +0.042}
 
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def block_parameters(folder, resonator, temp, vdd, tag):
@@ -63,10 +57,20 @@ def trimmed_code(params, seed_base):
         return Refused(str(error))
 
 
-def worst_sndr(params):
-    bits = loop.run(params, sndr.tone_inputs(params.vref), seeds=range(1, sndr.RECORDS + 1))
+def model_bits(params):
+    return loop.run(params, sndr.tone_inputs(params.vref), seeds=range(1, sndr.RECORDS + 1))
+
+
+def worst_sndr(params, bits=None):
+    bits = model_bits(params) if bits is None else bits
     figures = [sndr.sndr_db(sndr.record_of(row)) for row in bits]
     return sndr.worst(figures), figures
+
+
+def mixer_figures(bits):
+    """SNDR of each record after the mixer's integer model and after the ideal chain."""
+    pairs = [baseband.figures((row > 0).astype("uint8")) for row in bits]
+    return [chain for chain, _ in pairs], [ideal for _, ideal in pairs]
 
 
 def shifted(params, shift):
@@ -95,8 +99,11 @@ def main():
     for name, shift in [("part", 0.0)] + list(PART_SHIFTS.items()):
         trim = trimmed_code(shifted(at_trim, shift), seed_base=1000 * (len(results) + 1))
         corner = shifted(at_corner, shift)
-        figure, figures = worst_sndr(corner.at_code(trim.code))
+        bits = model_bits(corner.at_code(trim.code))
+        figure, figures = worst_sndr(corner.at_code(trim.code), bits)
         results[name] = (trim, corner.at_code(trim.code), figure, figures)
+        if name == "part":
+            chain, ideal = mixer_figures(bits)
         print(f"{name}: code {trim.code} after {trim.captures} captures, g error at the corner "
               f"{corner.at_code(trim.code).true_g_error * 100:+.4f} %, records "
               + " ".join(f"{value:.2f}" for value in figures), file=sys.stderr)
@@ -107,6 +114,7 @@ def main():
                       "g_error_at_corner": part.true_g_error, "sndr_db": figure, "records": figures}
                for name, (trim, part, figure, figures) in results.items()}
     summary["untrimmed"] = {"code": parameters.MID, "sndr_db": untrimmed, "records": untrimmed_figures}
+    summary["mixer"] = {"chain_records": chain, "ideal_records": ideal}
     (folder / "results.json").write_text(json.dumps(summary, indent=1))
 
     print(f"a_in = {at_corner.a_in:.5f}")
@@ -121,13 +129,14 @@ def main():
     print(f"g_error_trimmed_pct = {part.true_g_error * 100:.4f}")
     print(f"sndr_db = {figure:.2f}")
     print(f"sndr_untrimmed_db = {untrimmed:.2f}")
+    print(f"ddc_sndr_db = {sndr.worst(chain):.2f}")
+    print(f"ddc_ideal_sndr_db = {sndr.worst(ideal):.2f}")
+    print(f"ddc_sndr_loss_db = {baseband.worst_loss(chain, ideal):.3f}")
     for name in PART_SHIFTS:
         trim, part, figure, _ = results[name]
         print(f"{name}_code = {trim.code}")
         print(f"sndr_{name}_db = {figure:.2f}")
-    used = cpu_seconds()
-    (folder / "cpu_seconds.txt").write_text(f"{used:.2f}\n")
-    print(f"cpu_s = {used:.1f}")
+    print(f"cpu_s = {batch.record_cpu(folder):.1f}")
 
 
 if __name__ == "__main__":

@@ -87,6 +87,9 @@ def main():
                                       columns["v(xdut.ph2)"], columns["v(xdut.dp)"],
                                       columns["v(xdut.dn)"], vdd, begin, end)
 
+    # DOUT against the CLK rising edge, where the mixer takes it
+    setup, hold = measure.dout_timing(time, columns["v(dout)"], vdd, begin, end)
+
     # model on the same stimulus
     spice_cpu = batch.cpu_seconds()
     model = model_bits(folder, temp, vdd, inputs)
@@ -103,6 +106,8 @@ def main():
     print(f"stray_dp = {stray['dp']}")
     print(f"stray_dn = {stray['dn']}")
     print(f"stray_transitions = {sum(stray.values())}")
+    print(f"dout_setup_ns = {setup * 1e9:.2f}")
+    print(f"dout_hold_ns = {hold * 1e9:.2f}")
     print(f"model_tone_error_db = {model_error:.4f}")
     print(f"tone_delta_db = {model_error - error:.4f}")
     print(f"model_phase_delta_deg = {measure.wrap_degrees(model_phase - phase):.2f}")

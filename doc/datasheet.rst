@@ -404,3 +404,204 @@ noise in its holding phase, which CAB samples, and OTA2's noise, each of
 which reaches the input through its own transfer. A corrected estimate with a
 term for every source is not built yet and stands in signoff/pending
 (noise_estimate).
+
+13 Decimating mixer to baseband
+===============================
+
+The mixer ddc is a separate digital block that brings DOUT to complex
+baseband. It runs on CLK, the modulator's own clock, rotates the bitstream by
+fs/4 so that the 455 kHz carrier lands at 0 Hz, and decimates each rail by 64
+through a third-order CIC and a droop-compensating FIR. It is synthesisable
+SystemVerilog (rtl/, one module a file), placed and routed by the kit's stock
+OpenROAD flow (flow/ddc/, run by benches/ddc_flow.py).
+
+The block diagram is shown below.
+
+::
+
+    DIN --> ROTATE (fs/4) --I--> CIC3 /32 --+--> FIR /2, one shared multiplier --> I_OUT[15:0]
+                          --Q--> CIC3 /32 --+                                   --> Q_OUT[15:0], VALID
+    CLK, RST_N (asynchronous assert, synchronous release) to every register
+
+13.1 Ports
+----------
+
+The ports of the mixer are listed below.
+
+======= ===== ========= ========================================================
+Port    Width Direction Function
+======= ===== ========= ========================================================
+CLK     1     input     the modulator's clock, 1.82 MHz; every register takes the
+                        rising edge
+RST_N   1     input     reset, active low, asserted asynchronously and released
+                        through a two-register synchroniser
+DIN     1     input     DOUT of the modulator, taken at each rising edge of CLK
+I_OUT   16    output    in-phase word, two's complement, at fs/64 = 28.4375 kHz
+Q_OUT   16    output    quadrature word, two's complement, at fs/64
+VALID   1     output    high for one clock with each new pair of words
+======= ===== ========= ========================================================
+
+13.2 Operation
+--------------
+
+Sample n is DIN at the n-th rising edge of CLK after the synchroniser lets the
+mixer run, which is the third rising edge after RST_N rises. With d[n] = +1
+for a 1 and -1 for a 0, the rotation gives I[n] = d[n] (1, 0, -1, 0) and
+Q[n] = d[n] (0, -1, 0, 1) for n mod 4 = 0 to 3, a multiplication by
+exp(-j pi n / 2), so a tone above the carrier gives a positive frequency at
+baseband. One 5-bit counter, started by the same release as the CIC, gives
+the rotation phase and the decimation instants, so I and Q are decimated at
+the same instants.
+
+Each rail passes a third-order CIC with R = 32 and M = 1. Its registers are
+17 bits wide (2 + 3 log2 32) and wrap around, which is exact because every
+CIC word lies within 17 bits. The FIR is symmetric with 11 integer taps that
+sum to 2^14, so its DC gain is one. It decimates by 2 and is computed
+serially: after every second CIC word one multiplier sums the 11 taps of I
+and then the 11 taps of Q, a tap a clock, in 22 of the 32 clocks before the
+next CIC word. Words are rounded to 16 bits. A full-scale tone (0 dBFS at the
+modulator's input) gives |I + jQ| = 16,384, and no bitstream can give a word
+beyond 21,125, so the words never wrap (row ddc_output_range).
+
+The taps are written by tools/ddc_taps.py, a weighted least-squares fit of
+1/|H_cic| over the band and of zero over the band that folds onto it, into
+rtl/ddc_taps.svh and masbpres/model/ddc_taps.json, which also holds the
+response below. The taps are listed below.
+
+===== ===== ===== ====== ===== ===== ===== ====== ===== ===== =====
+h0    h1    h2    h3     h4    h5    h6    h7     h8    h9    h10
+===== ===== ===== ====== ===== ===== ===== ====== ===== ===== =====
+178   33    -1152 -384   5071  8892  5071  -384   -1152 33    178
+===== ===== ===== ====== ===== ===== ===== ====== ===== ===== =====
+
+13.3 Timing and latency
+-----------------------
+
+The mixer takes DIN at the rising edge of CLK. DOUT changes shortly after the
+rising edge of PH2, which follows the falling edge of CLK, and holds through
+the next phase 1, so the rising edge lies in the middle of its stable window.
+The table below gives the least time from a DOUT change to the next CLK
+rising edge (setup) and from a CLK rising edge to the next DOUT change (hold)
+over clocks 33 to 256 of the tone run on transistors with the extracted OTA,
+CLK taken at half its 2 ns edge (masbpres.measure.dout_timing). The figures
+are from `signoff sim signoff/masbpres.toml tone` at ss_hot and ff_cold on
+the circuits of commit 0db47a5, which this work leaves unchanged. The tone
+bench prints them at every corner as dout_setup_ns and dout_hold_ns.
+
+======== ========== ========= ======================================
+Corner   Setup (ns) Hold (ns) DOUT change after the CLK rising edge
+======== ========== ========= ======================================
+ss_hot   252.26     296.79    296.8 ns
+ff_cold  265.84     283.42    283.4 ns
+======== ========== ========= ======================================
+
+The flow's SDC therefore gives DIN an input delay of 330 ns (max) and 275 ns
+(min) against the rising edge, which covers both corners with margin.
+
+Word k of each rail is on I_OUT and Q_OUT, with VALID high, from rising edge
+64 k + 86 to the next, counting sample edges as above (the 89th rising edge
+after RST_N rises carries word 0). The newest sample that reaches word k is
+sample 64 k + 60, 26 clocks before VALID, and the combined impulse response
+spans 414 samples, so a word is centred 232.5 clocks (128 us) before its
+VALID. Words 0 to 5 hold the start-up of the filters.
+
+13.4 Response
+-------------
+
+The table below gives the response of the committed taps with the CIC, from
+the generator (ddc bench, rows of the project's own).
+
+================================================= ======== ===============
+Figure                                            Value    Limit
+================================================= ======== ===============
+ripple of CIC and FIR over -5 to +5 kHz (p-p)     0.0065 dB at most 0.1 dB
+FIR attenuation over 23.4 to 28.4 kHz             68.95 dB at least 60 dB
+CIC attenuation over 51.9 to 61.9 kHz, and the    61.26 dB at least 61 dB
+further bands k 56.875 kHz +- 5 kHz
+largest word of any bitstream                     21,125   at most 32,767
+================================================= ======== ===============
+
+The CIC's own droop is 0.33 dB at 5 kHz, and the FIR folds it in. The 61 dB
+of the CIC is fixed by R = 32 and the third order, and the first alias band
+binds. The plot below shows the CIC, the FIR and both together at the FIR's
+rate, and the CIC alone at fs with the bands that fold onto the band.
+
+.. image:: ddc_response.png
+
+13.5 SNDR before and after the mixer
+------------------------------------
+
+The model bench runs the mixer's integer model (masbpres/model/ddc.py) on
+the bits of its 8 records at -3 dBFS after trim, and an ideal chain in
+floating point on the same bits (the same rotation, a 1,025-tap Kaiser
+lowpass and decimation by 64). Both sets of 1,024 words, taken at the same
+instants, go through one estimator (4-term Blackman-Harris window, signal
+bins within 4 of the tone at +1.69 kHz, noise over -5 to +5 kHz). The loss is
+the ideal chain's figure less the mixer's, record by record, and the row
+ddc_sndr_loss holds the worst within 0.1 dB at every corner. At tt the bits'
+own estimate gives 56.41 dB, the ideal chain 56.40 dB and the mixer
+56.40 dB, a loss of at most 0.022 dB (`signoff sim signoff/masbpres.toml
+model --corner tt` on the working tree of this work, model with coefficients
+from block runs on transistors).
+
+13.6 Verification
+-----------------
+
+The mixer's integer model gives the same words as the RTL. The logic bench
+(benches/ddc.py with benches/ddc_tb.sv) drives the RTL in Icarus with 12
+committed streams of 4,096 clocks (tests/cases/ddc/, written by
+tools/ddc_cases.py), among them tones of the behavioural loop at -60 to
+0 dBFS, DOUT stuck at either level, an alternating DOUT and two streams that
+drive a word to the largest magnitude that the taps allow. It compares every
+word at VALID with the model's and counts every missed word, every extra
+VALID and every word with another value or an unknown bit (row ddc_bench, 756
+words of the model). The reset test (benches/ddc_reset_tb.sv) starts with
+every register and RST_N unknown, holds DIN unknown until the first sample,
+and counts the unknown or high-impedance output bits from the assertion of
+RST_N on (row ddc_reset). The RTL passes `verilator --lint-only -Wall` with
+no warning. The planted fault tests/faults/ddc_q_sign.patch rotates Q the
+wrong way and must fail ddc_bench. The unit tests also run patched copies
+whose VALID never rises (every word is counted as missed) and whose comb
+delays are left out of reset (unknown bits are counted).
+
+The mixer is not yet co-simulated with the transistor modulator in ngspice.
+That run stands in signoff/pending (mixer_cosim).
+
+13.7 Area, power and timing
+---------------------------
+
+The kit's stock OpenROAD flow places and routes the mixer on ihp-sg13g2 with
+CORNERS = slow fast (sg13g2_stdcell_slow_1p08V_125C and
+sg13g2_stdcell_fast_1p32V_m40C), a 5 % derate at both corners in the SDC and
+the 1.82 MHz clock. benches/ddc_flow.py reads the routed design's violations
+from the flow's own reports, then times the final netlist with the flow's SPEF
+in OpenSTA once per corner, with that corner's Liberty alone and the same
+SDC, recovery and removal of the reset included. The table below gives the
+figures of `signoff sim signoff/masbpres.toml ddc_flow` on the working tree
+of this work, with the RTL and flow files of the commit that brings this
+section, run on eight cores and again held to two, which printed the same
+figures.
+
+========================================= ==================== ==========
+Figure                                    Value                Limit
+========================================= ==================== ==========
+DRC, antenna and unrouted-net violations  0                    0
+worst setup slack, slow / fast            215.15 / 217.70 ns   at least 0
+worst hold slack, slow / fast             0.293 / 0.124 ns     at least 0
+standard-cell area                        93,913 um2
+cells (fill cells excluded)               6,380
+die                                       554.5 um x 554.5 um
+power at 1.82 MHz, slow / fast            306 / 464 uW
+CPU time of the flow and timing, 2 cores  564 s
+========================================= ==================== ==========
+
+The core is placed at 30 % utilisation, which routes in about half the CPU
+time of 60 % for about twice the area. The power is the flow's estimate at its
+default switching activity, not from a simulation with the modulator's
+bitstream, and it is stated here only as an upper guide. The macro's power
+row of 1 mW covers the modulator alone. No KLayout DRC or LVS of the mixer's
+GDS was run; the flow's own detailed-route DRC and antenna checks are the
+ones above. The picture below is the routed layout (the flow's final_all
+picture, shrunk by tools/ddc_layout_png.py).
+
+.. image:: ddc_layout.png

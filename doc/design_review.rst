@@ -235,44 +235,80 @@ findings below. None is mended yet, and each stands in signoff/pending.
 7 Review of the plan for the decimating mixer
 =============================================
 
-A reading of the plan for the decimating mixer (design plan, section 8) and of
-the pieces of work that follow it gave the findings below. The mixer is not
-built yet, and it stands in signoff/pending.
+A reading of the plan for the decimating mixer (design plan, section 8), and a
+second reading of the two pieces of work that build it, gave the findings
+below. The second reading tried the two ngspice traps R34 and R35 in short
+runs of its own. The mixer's logic, model, benches and flow are built. Its
+co-simulation with the transistor modulator in the tone run is not, and it
+stands in signoff/pending (mixer_cosim).
 
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
 | No. | Failing case                              | Severity | Fix taken                                | Covered by                                  |
 +=====+===========================================+==========+==========================================+=============================================+
-| R28 | A configuration of kind block was         | none     | The project's rule for logic stands: the | Not built yet (pending: mixer).             |
-|     | proposed for the mixer, apart from the    |          | mixer's bench and flow script are        |                                             |
-|     | modulator's rows. That is a choice of     |          | command benches with no_corners in       |                                             |
-|     | route, not a failing case.                |          | signoff/masbpres.toml, their rows at one |                                             |
-|     |                                           |          | corner, and the logic fault fails the    |                                             |
-|     |                                           |          | bench's row.                             |                                             |
+| R28 | A configuration of kind block was         | none     | The mixer's logic bench (ddc) and flow   | Rows ddc_bench, ddc_reset, ddc_violations   |
+|     | proposed for the mixer, apart from the    |          | script (ddc_flow) are command benches    | and the four slack rows; the fault entry of |
+|     | modulator's rows. That is a choice of     |          | with no_corners in                       | signoff/masbpres.toml.                      |
+|     | route, not a failing case.                |          | signoff/masbpres.toml, their rows at tt  |                                             |
+|     |                                           |          | alone, and the logic fault               |                                             |
+|     |                                           |          | (tests/faults/ddc_q_sign.patch) fails    |                                             |
+|     |                                           |          | the row ddc_bench.                       |                                             |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
-| R29 | No ngspice run contains the mixer, and    | high     | The mixer's RTL co-simulated in the tone | Not built yet (pending: mixer).             |
+| R29 | No ngspice run contains the mixer, and    | high     | The mixer's RTL co-simulated in the tone | Not built yet (pending: mixer_cosim).       |
 |     | the tone run's 256 clocks give four       |          | deck through d_cosim on the transistor   |                                             |
-|     | output words, all inside the FIR's        |          | DOUT; every CIC word against the model   |                                             |
-|     | start-up.                                 |          | on the run's own bits, and the magnitude |                                             |
-|     |                                           |          | of the words inside clocks 33 to 256     |                                             |
-|     |                                           |          | within 1 dB of ideal.                    |                                             |
+|     | output words, all inside the FIR's start- |          | DOUT; every CIC word against the model   |                                             |
+|     | up.                                       |          | on the run's own bits, and the words     |                                             |
+|     |                                           |          | inside clocks 33 to 256 against the      |                                             |
+|     |                                           |          | ideal loop within 1 dB.                  |                                             |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
-| R30 | A 0.5 dB limit on the chain's SNDR loss   | medium   | Loss at most 0.1 dB, and rows on the     | Not built yet (pending: mixer).             |
-|     | passes a filter of 18.7 dB stop band, and |          | committed taps with the CIC response:    |                                             |
-|     | ripple moves SNDR not at all.             |          | ripple, FIR stop band and CIC rejection; |                                             |
-|     |                                           |          | the tap generator tested.                |                                             |
+| R30 | A 0.5 dB limit on the chain's SNDR loss   | medium   | Loss within 0.1 dB of an ideal floating- | Rows ddc_sndr_loss (model bench, every      |
+|     | passes a filter of 18.7 dB stop band, and |          | point chain on the same bits with the    | corner), ddc_ripple, ddc_fir_stop,          |
+|     | ripple moves SNDR not at all.             |          | same estimator, and rows on the          | ddc_cic_rejection and ddc_output_range (ddc |
+|     |                                           |          | committed taps with the CIC response:    | bench); tests/test_ddc_response.py,         |
+|     |                                           |          | ripple, FIR stop band and CIC rejection; | tests/test_ddc_taps.py and                  |
+|     |                                           |          | the tap generator tested.                | tests/test_baseband.py.                     |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
-| R31 | The CI run is already over its CPU        | medium   | Bench runs of a few thousand clocks with | Not built yet (pending: mixer, run_time).   |
-|     | budget, and the flow and a long bench     |          | committed bitstreams, the IHP track      |                                             |
-|     | would add to it.                          |          | pitches for routing, a small die, and    |                                             |
-|     |                                           |          | the mixer in CI's CPU table.             |                                             |
+| R31 | The CI run is already over its CPU        | medium   | Bench runs of 4,096 clocks a stream with | The CPU table that CI prints. The whole run |
+|     | budget, and the flow and a long bench     |          | the streams committed in                 | is still over its budget (pending:          |
+|     | would add to it.                          |          | tests/cases/ddc, the IHP track pitches   | run_time).                                  |
+|     |                                           |          | and layer adjustment for routing, a      |                                             |
+|     |                                           |          | small die, and both mixer benches in     |                                             |
+|     |                                           |          | CI's CPU table.                          |                                             |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
 | R32 | A dither capacitor at the quantizer's     | medium   | The dither at the quantizer is sized in  | Not built yet (pending: dead_zone).         |
 |     | input loads INT2, is sampled by CG into   |          | the model only, and one built later      |                                             |
 |     | INT1, and is held off the decision by     |          | enters behind the preamp's input pair.   |                                             |
 |     | OTA2's feedback.                          |          |                                          |                                             |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
-| R33 | CIC words whose 94-clock support reaches  | medium   | Only words whose whole support lies in   | Not built yet (pending: mixer).             |
+| R33 | CIC words whose 94-clock support reaches  | medium   | Only words whose whole support lies in   | Not built yet (pending: mixer_cosim).       |
 |     | before clock 33 read start-up, up to 1.35 |          | clocks 33 to 256, against the same words |                                             |
 |     | dB low from an ideal loop.                |          | of the ideal loop on the bench's         |                                             |
 |     |                                           |          | stimulus.                                |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R34 | A two-threshold clock bridge posts an     | high     | One threshold at half the corner's       | Not built yet (pending: mixer_cosim).       |
+|     | unknown state inside every CLK edge on    |          | supply on the CLK, RST_N and DOUT        |                                             |
+|     | the 1 ns grid, and Verilog counts 0 to x  |          | bridges, a timescale in the wrapper, and |                                             |
+|     | and x to 1 as two rising edges: a counter |          | a row that counts the RTL's rising edges |                                             |
+|     | read 22 after 11 clocks.                  |          | against the CLK cycles of the run.       |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R35 | Any XSPICE device makes ngspice cut trtol | high     | set xtrtol=7 before the run, the bench   | Not built yet (pending: mixer_cosim).       |
+|     | to 1, about 60 % more time points in the  |          | refuses a log without "Override trtol to |                                             |
+|     | tone run and a different integration      |          | 7", and the co-simulated bits are        |                                             |
+|     | path.                                     |          | compared with the landed deck's at every |                                             |
+|     |                                           |          | corner.                                  |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R36 | With a divider slip VALID never rises,    | medium   | The bench prints the words the model     | Row ddc_bench; tests/test_ddc_bench.py runs |
+|     | the bench compares no words and prints 0  |          | expects; failures counts every missed    | a patched copy whose VALID never rises      |
+|     | failures, and the outputs sit at their    |          | word, every extra VALID and every word   | (every word missed), a copy with the comb   |
+|     | reset value.                              |          | with another value or an unknown bit     | delays out of reset (unknown bits counted), |
+|     |                                           |          | (compared with !==).                     | a changed word and a late word.             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R37 | With CORNERS = slow fast the flow reports | medium   | The flow script times the final netlist  | Rows ddc_setup_slow, ddc_hold_slow,         |
+|     | one setup and one hold figure for both    |          | with the flow's SPEF in OpenSTA once per | ddc_setup_fast and ddc_hold_fast (ddc_flow  |
+|     | corners together.                         |          | corner, with that corner's Liberty alone | bench); tests/test_flow_reports.py.         |
+|     |                                           |          | and the SDC with its 5 % derate.         |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| R38 | The co-simulation's gear comparison at    | medium   | The co-simulated bits of clocks 33 to    | Not built yet (pending: mixer_cosim).       |
+|     | four corners, reruns of five benches and  |          | 256 are compared with the landed deck's  |                                             |
+|     | the final tone runs came to about 350 CPU |          | bits at each corner, and gear runs only  |                                             |
+|     | minutes.                                  |          | where they differ.                       |                                             |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+

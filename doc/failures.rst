@@ -532,3 +532,21 @@ followed the one taken (reltol 7e-4 stopped at tt; KLU stopped two mismatch
 samples of the start-up bench); the first attempts at one looser setting for
 a whole run are in section 15. The run_time row of signoff/pending carries
 these figures.
+
+28 Mixer FIR twice its needed size
+==================================
+
+The first cut of the mixer's FIR had a multiplier and an 11-way operand
+multiplexer for each rail, and it widened both operands of each product to
+the 37-bit accumulator before multiplying. The stock flow gave 8,293 cells
+after synthesis (107,248 um2, of which 35,223 um2 sequential) and took 21.9
+CPU minutes with the detailed router dominating, against a run-time budget
+that the whole CI run already exceeds. The FIR now has one 16 x 17-bit
+multiplier that sums I and then Q in 22 of the 32 clocks between CIC words,
+each history turns once while its rail is summed so that word 0 always holds
+the operand, and the accumulator is the 33-bit product width. That gave 5,752
+cells after synthesis, and with the core at 30 % utilisation the flow and
+its timing took 9.4 CPU minutes held to two cores. VALID moved from edge
+64 k + 75 to 64 k + 86, which the model states and the logic bench checks.
+The flow is still the largest new share of the run-time budget (section 27,
+signoff/pending, run_time).

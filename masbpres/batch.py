@@ -21,6 +21,19 @@ def cpu_seconds():
     return used.ru_utime + used.ru_stime
 
 
+def process_cpu_seconds():
+    """CPU time of this process and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + cpu_seconds()
+
+
+def record_cpu(folder):
+    """Write cpu_seconds.txt, which CI's CPU table sums, and return the figure."""
+    used = process_cpu_seconds()
+    (pathlib.Path(folder) / "cpu_seconds.txt").write_text(f"{used:.2f}\n")
+    return used
+
+
 def compose(body, header, netlist, root):
     """A deck from a bench body: header and cells first, project paths made absolute."""
     lines = body.splitlines()

@@ -254,6 +254,33 @@ def window_slice(time, columns, begin, end):
     return time[first:last], {name: values[first:last] for name, values in columns.items()}
 
 
+CLK_RISE = 2e-9
+
+
+def dout_timing(time, dout, vdd, begin, end, start=START, period=PERIOD, rise=CLK_RISE):
+    """Least time from a DOUT edge to the next CLK rise, and from a CLK rise to the next DOUT edge.
+
+    These are the setup and hold that DOUT leaves a register on the rising
+    edge of CLK, the edge at which the mixer takes it. The benches' CLK source
+    rises in `rise` from the start of each clock, so it crosses half the
+    supply rise / 2 later. DOUT edges of both directions are taken at half
+    the supply, within [begin, end].
+    """
+    time = np.asarray(time, dtype=float)
+    dout = np.asarray(dout, dtype=float)
+    if len(dout) != len(time) or len(time) < 2 or not np.all(np.isfinite(dout)):
+        raise MeasureError("waveform of DOUT is garbled")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    moves = np.sort(np.concatenate((edges(time, dout, vdd, True), edges(time, dout, vdd, False))))
+    moves = moves[(moves >= begin) & (moves <= end)]
+    if len(moves) == 0:
+        raise MeasureError("DOUT does not move in the window, so its timing is undefined")
+    clock = np.floor((moves - start - rise / 2) / period)
+    after = moves - (start + clock * period + rise / 2)
+    return float(np.min(period - after)), float(np.min(after))
+
+
 DOUT_LEAD     = 1e-9
 DOUT_WINDOW   = 30e-9
 SELECT_WINDOW = 10e-9

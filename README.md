@@ -22,7 +22,16 @@ carrier. The macro runs from one supply of 1.14 to 1.26 V over -40 to 125 C.
                   +------------------ D (DAC select) -----------------------+
  CLK --> CLKGEN --> PH1, PH1E, PH2, PH2E and complements
  IBIAS --> BIAS --> OTA1, OTA2, preamp
+
+ Decimating mixer ddc (logic, on CLK):
+ DOUT --> ROTATE (fs/4) --I/Q--> CIC3 /32 --> FIR /2 --> I_OUT[15:0], Q_OUT[15:0], VALID at fs/64
 ```
+
+The decimating mixer ddc is a separate block of synthesisable SystemVerilog
+(rtl/) that brings DOUT to complex baseband at 28.4375 kHz: an fs/4
+rotation, a third-order CIC decimating by 32 and an 11-tap droop-compensating
+FIR decimating by 2, placed and routed by the kit's stock OpenROAD flow
+(doc/datasheet.rst, section 13).
 
 ## 2 Pins
 
@@ -157,8 +166,9 @@ estimated wiring.
 ## 5 Use
 
 The project needs `signoff`, the sign-off command of this workplace, with
-ngspice 45, KLayout, Magic and Netgen, and the IHP SG13G2 kit under
-`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+ngspice 45, KLayout, Magic and Netgen, Icarus Verilog, Verilator, Yosys,
+OpenROAD with OpenSTA and the stock OpenROAD flow under `$FLOW_HOME`, and the
+IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
@@ -196,6 +206,8 @@ Targets outside CI are listed below.
 | `make long_tone` | four 2,048-clock transistor records at tt and -3 dBFS against the model on the in-band noise, about five hours on four cores (datasheet, section 6) |
 | `make trim_accuracy` | worst and rms error of the procedure's estimate of g over 48 model parts |
 | `make schematic_ota` | the OTA rows with the schematic OTA, for the datasheet's side-by-side table |
+| `make ddc`, `make ddc_flow` | the mixer's logic bench and its stock flow, each once |
+| `make ddc_generated` | the mixer's taps, response, bench streams and response plot, written again |
 | `make datasheet RUN=...` | the datasheet's results and SNDR tables and its plots (SNDR against level, the model spectrum, g against code) from the runs of `make test` |
 
 ## 6 Files
@@ -204,13 +216,15 @@ The table below lists where each part of the design is kept.
 
 | Path | Contents |
 |---|---|
+| rtl/ | The decimating mixer: ddc (top), ddc_rotate, ddc_cic, ddc_fir and the generated taps ddc_taps.svh |
+| flow/ddc/ | The mixer's settings and SDC for the kit's stock OpenROAD flow |
 | cells/ | One SPICE subcircuit a block: tgate, clkgen, bias, ota, quant (leaf cells), int1, int2 and masbpres (parents) |
 | layout/ | The OTA layout script, the PCell builder and the finger merge of the extraction |
-| benches/ | ngspice decks and bench scripts: tone, ota_ac, settle, latch, offset, startup, trim, trim_step, model, ota_alone, the long tone records and the configurations run outside CI |
+| benches/ | ngspice decks and bench scripts: tone, ota_ac, settle, latch, offset, startup, trim, trim_step, model, ota_alone, the long tone records and the configurations run outside CI; the mixer's Icarus testbenches and bench (ddc) and its flow script (ddc_flow) |
 | sizing/ | Device sweeps, gm/ID tables, output-conductance fit and switch sweep |
-| masbpres/ | Measurement code: bitstream, tone bin and phase, ideal loop, transitions, power, ring and its fit, trim code choice and bit weights, block runs, the SNDR estimator and the production trim procedure |
-| masbpres/model/ | Behavioural model: the loop (compiled with Numba), its parameters, their assembly from block runs and the idle capture |
+| masbpres/ | Measurement code: bitstream, tone bin and phase, ideal loop, transitions, power, ring and its fit, trim code choice and bit weights, block runs, the SNDR estimator, the production trim procedure, and for the mixer its filter response, baseband SNDR, Icarus runs and flow report readers |
+| masbpres/model/ | Behavioural model: the loop (compiled with Numba), its parameters, their assembly from block runs and the idle capture; the mixer's integer model (ddc.py) and its generated taps |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
-| tests/ | Unit tests, the planted faults (tests/faults/) and the procedure's test streams (tests/cases/trim/, written by tools/make_trim_cases.py) |
+| tests/ | Unit tests, the planted faults (tests/faults/), the procedure's test streams (tests/cases/trim/, written by tools/make_trim_cases.py), the mixer's streams (tests/cases/ddc/, written by tools/ddc_cases.py) and its test-only patches (tests/cases/ddc_faults/) |
 | tools/ | CPU table, plots, results and crossing tables, the long-record comparison, the trim cases and the procedure's accuracy |
 | doc/ | Datasheet, design review, design failures, corners and mismatch, plots |
