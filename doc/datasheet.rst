@@ -93,32 +93,26 @@ the crossings run outside CI and the mismatch runs.
 
 The table below holds every row of the sign-off configuration
 signoff/masbpres.toml, the specification's and the project's own, as the
-sign-off run that `bash .ci/run` made in a fresh clone of commit 1c7c81b on
-22 December 2026 judged them at the corners of section 3. It is spec/table.md
+sign-off run that `bash .ci/run` made in a fresh clone of commit d64e81f on
+24 December 2026 judged them at the corners of section 3. It is spec/table.md
 of that run with the row's name and the source of its figure added by
 tools/results_table.py. "Transistors, extracted OTA" means that the
 first-integrator OTA was simulated from its extracted layout (capacitance
 only) and every other block from its schematic with estimated wiring.
 "Schematic" means that no drawn block takes part. "Model" means the
 behavioural model with its coefficients from block runs on transistors at the
-same corner. Where gives the corner (and mismatch sample) of the worst figure.
+same corner. The mixer's rows (section 13) come from its RTL in Icarus, from
+its committed taps, or from its routed layout. Where gives the corner (and
+mismatch sample) of the worst figure.
 
 .. include:: results_table.rst
 
-Every row above was met at every corner in that run. The same run ended in
-SIGNOFF FAIL for signoff/masbpres.toml, because the planted fault of the DAC
-capacitors stopped the model bench instead of moving its SNDR
-(doc/failures.rst, section 24), and in SIGNOFF PASS for signoff/ota.toml (zero
-DRC errors, an LVS match, 6,491.6 um2 of layout, and the ota_alone gain row at
-75.675 dB, ss_hot, on the extracted layout). The fault of the Miller
-capacitors in signoff/masbpres.toml and the open track ends in
-signoff/ota.toml were caught. The model bench now keeps a refused part at
-mid-code, and the own row trim_refused judges the refusals. In the sign-off
-run that `bash .ci/run` made in a fresh clone of commit acacc1e, which has
-that change, all 27 spec items were met at every corner with the model
-figures of the tables in this datasheet, the fault of the DAC capacitors was
-caught (sndr_db 41.64 dB to 42.01 dB at the four corners), and both
-configurations ended in SIGNOFF PASS. The rows and parts that are not met
+Every row above was met at every corner in that run, and both
+signoff/masbpres.toml and signoff/ota.toml ended in SIGNOFF PASS (zero DRC
+errors, an LVS match, 6,491.6 um2 of layout, and the ota_alone gain row at
+75.675 dB, ss_hot, on the extracted layout). The planted faults were caught:
+the DAC capacitors and the Miller capacitors, the mixer's Q-rotation slip and
+the open track ends of the OTA layout. The rows and parts that are not met
 stand in signoff/pending.
 
 5 SNDR before and after trim
@@ -139,7 +133,7 @@ worst of 8 records with tone phases k pi/4 and noise seeds 1 to 8.
 The table below gives, at every corner, the code that the procedure returned,
 the error of g at the corner with that code, the SNDR after trim and at code
 16, and the same for two model parts whose g is 4.2 % low and 4.2 % high at
-27 C. Every figure is from the model. The figures are from the model bench of the sign-off run that `bash .ci/run` made in a fresh clone of commit 1c7c81b on 22 December 2026, and tools/sndr_table.py wrote the table from it.
+27 C. Every figure is from the model. The figures are from the model bench of the sign-off run that `bash .ci/run` made in a fresh clone of commit d64e81f on 24 December 2026, the same as those of the run of commit 1c7c81b, and tools/sndr_table.py wrote the table from it.
 
 .. include:: sndr_table.rst
 
@@ -460,11 +454,11 @@ sum to 2^14, so its DC gain is one. It decimates by 2 and is computed
 serially: after every second CIC word one multiplier sums the 11 taps of I
 and then the 11 taps of Q, a tap a clock, in 22 of the 32 clocks before the
 next CIC word. Words are rounded to 16 bits. A full-scale tone (0 dBFS at the
-modulator's input) gives |I + jQ| = 16,384, and no bitstream can give a word
+modulator's input) gives a magnitude of I + jQ of 16,384, and no bitstream can give a word
 beyond 21,125, so the words never wrap (row ddc_output_range).
 
 The taps are written by tools/ddc_taps.py, a weighted least-squares fit of
-1/|H_cic| over the band and of zero over the band that folds onto it, into
+the inverse of the CIC response over the band and of zero over the band that folds onto it, into
 rtl/ddc_taps.svh and masbpres/model/ddc_taps.json, which also holds the
 response below. The taps are listed below.
 
@@ -484,19 +478,22 @@ The table below gives the least time from a DOUT change to the next CLK
 rising edge (setup) and from a CLK rising edge to the next DOUT change (hold)
 over clocks 33 to 256 of the tone run on transistors with the extracted OTA,
 CLK taken at half its 2 ns edge (masbpres.measure.dout_timing). The figures
-are from `signoff sim signoff/masbpres.toml tone` at ss_hot and ff_cold on
-the circuits of commit 0db47a5, which this work leaves unchanged. The tone
-bench prints them at every corner as dout_setup_ns and dout_hold_ns.
+are dout_setup_ns and dout_hold_ns of the tone bench in the sign-off run that `bash .ci/run` made in a fresh clone of commit d64e81f on 24 December 2026. Earlier runs of
+the tone bench alone at ss_hot and ff_cold, on the same circuits, gave the
+same figures.
 
-======== ========== ========= ======================================
-Corner   Setup (ns) Hold (ns) DOUT change after the CLK rising edge
-======== ========== ========= ======================================
-ss_hot   252.26     296.79    296.8 ns
-ff_cold  265.84     283.42    283.4 ns
-======== ========== ========= ======================================
+======== ========== =========
+Corner   Setup (ns) Hold (ns)
+======== ========== =========
+tt       260.92     288.28
+ss_hot   252.26     296.79
+ss_cold  257.64     291.02
+ff_cold  265.84     283.42
+======== ========== =========
 
-The flow's SDC therefore gives DIN an input delay of 330 ns (max) and 275 ns
-(min) against the rising edge, which covers both corners with margin.
+DOUT therefore changes 283.4 ns (ff_cold) to 296.8 ns (ss_hot) after a CLK
+rising edge. The flow's SDC gives DIN an input delay of 330 ns (max) and 275 ns (min)
+against the rising edge, which covers every corner with margin.
 
 Word k of each rail is on I_OUT and Q_OUT, with VALID high, from rising edge
 64 k + 86 to the next, counting sample edges as above (the 89th rising edge
@@ -511,19 +508,18 @@ VALID. Words 0 to 5 hold the start-up of the filters.
 The table below gives the response of the committed taps with the CIC, from
 the generator (ddc bench, rows of the project's own).
 
-================================================= ======== ===============
-Figure                                            Value    Limit
-================================================= ======== ===============
-ripple of CIC and FIR over -5 to +5 kHz (p-p)     0.0065 dB at most 0.1 dB
-FIR attenuation over 23.4 to 28.4 kHz             68.95 dB at least 60 dB
-CIC attenuation over 51.9 to 61.9 kHz, and the    61.26 dB at least 61 dB
-further bands k 56.875 kHz +- 5 kHz
-largest word of any bitstream                     21,125   at most 32,767
-================================================= ======== ===============
+====================================================== ========== ===============
+Figure                                                 Value      Limit
+====================================================== ========== ===============
+ripple of CIC and FIR over -5 to +5 kHz (p-p)          0.0065 dB  at most 0.1 dB
+FIR attenuation over 23.4 to 28.4 kHz                  68.95 dB   at least 60 dB
+CIC attenuation over every band k 56.875 kHz +- 5 kHz  61.26 dB   at least 61 dB
+largest word of any bitstream                          21,125     at most 32,767
+====================================================== ========== ===============
 
 The CIC's own droop is 0.33 dB at 5 kHz, and the FIR folds it in. The 61 dB
 of the CIC is fixed by R = 32 and the third order, and the first alias band
-binds. The plot below shows the CIC, the FIR and both together at the FIR's
+(51.9 to 61.9 kHz) binds. The plot below shows the CIC, the FIR and both together at the FIR's
 rate, and the CIC alone at fs with the bands that fold onto the band.
 
 .. image:: ddc_response.png
@@ -538,11 +534,19 @@ lowpass and decimation by 64). Both sets of 1,024 words, taken at the same
 instants, go through one estimator (4-term Blackman-Harris window, signal
 bins within 4 of the tone at +1.69 kHz, noise over -5 to +5 kHz). The loss is
 the ideal chain's figure less the mixer's, record by record, and the row
-ddc_sndr_loss holds the worst within 0.1 dB at every corner. At tt the bits'
-own estimate gives 56.41 dB, the ideal chain 56.40 dB and the mixer
-56.40 dB, a loss of at most 0.022 dB (`signoff sim signoff/masbpres.toml
-model --corner tt` on the working tree of this work, model with coefficients
-from block runs on transistors).
+ddc_sndr_loss holds the worst within 0.1 dB at every corner. The table below
+gives the worst record of each, from the model bench (coefficients from block
+runs on transistors) in the sign-off run that `bash .ci/run` made in a fresh clone of commit d64e81f on 24 December 2026.
+
+======== ============ ============ ============ =============
+Corner   Bits (dB)    Ideal chain  Mixer (dB)   Worst loss
+                      (dB)                      (dB)
+======== ============ ============ ============ =============
+tt       56.41        56.40        56.40        0.022
+ss_hot   56.66        56.66        56.67        0.010
+ss_cold  56.73        56.70        56.70        0.022
+ff_cold  56.73        56.72        56.75        0.005
+======== ============ ============ ============ =============
 
 13.6 Verification
 -----------------
@@ -577,28 +581,26 @@ the 1.82 MHz clock. benches/ddc_flow.py reads the routed design's violations
 from the flow's own reports, then times the final netlist with the flow's SPEF
 in OpenSTA once per corner, with that corner's Liberty alone and the same
 SDC, recovery and removal of the reset included. The table below gives the
-figures of `signoff sim signoff/masbpres.toml ddc_flow` on the working tree
-of this work, with the RTL and flow files of the commit that brings this
-section, run on eight cores and again held to two, which printed the same
-figures.
+figures of the ddc_flow bench in the sign-off run that `bash .ci/run` made in a fresh clone of commit d64e81f on 24 December 2026, on eight cores. A run of
+the same files held to two cores outside CI printed the same figures.
 
-========================================= ==================== ==========
-Figure                                    Value                Limit
-========================================= ==================== ==========
-DRC, antenna and unrouted-net violations  0                    0
-worst setup slack, slow / fast            215.15 / 217.70 ns   at least 0
-worst hold slack, slow / fast             0.293 / 0.124 ns     at least 0
+========================================= ================================ ==========
+Figure                                    Value                            Limit
+========================================= ================================ ==========
+DRC, antenna and unrouted-net violations  0                                0
+worst setup slack, slow / fast            215.15 / 217.70 ns               at least 0
+worst hold slack, slow / fast             0.293 / 0.124 ns                 at least 0
 standard-cell area                        93,913 um2
 cells (fill cells excluded)               6,380
 die                                       554.5 um x 554.5 um
 power at 1.82 MHz, slow / fast            306 / 464 uW
-CPU time of the flow and timing, 2 cores  564 s
-========================================= ==================== ==========
+CPU time of the flow and timing           1,137.5 s on 8 cores, 564 s on 2
+========================================= ================================ ==========
 
 The core is placed at 30 % utilisation, which routes in about half the CPU
 time of 60 % for about twice the area. The power is the flow's estimate at its
 default switching activity, not from a simulation with the modulator's
-bitstream, and it is stated here only as an upper guide. The macro's power
+bitstream, so it is an estimate only. The macro's power
 row of 1 mW covers the modulator alone. No KLayout DRC or LVS of the mixer's
 GDS was run; the flow's own detailed-route DRC and antenna checks are the
 ones above. The picture below is the routed layout (the flow's final_all

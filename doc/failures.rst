@@ -550,3 +550,11 @@ its timing took 9.4 CPU minutes held to two cores. VALID moved from edge
 64 k + 75 to 64 k + 86, which the model states and the logic bench checks.
 The flow is still the largest new share of the run-time budget (section 27,
 signoff/pending, run_time).
+
+In the fresh-clone CI run of commit d64e81f on an eight-core host the flow
+ran with eight threads and took 1,137.5 CPU s, twice its figure held to two
+cores, with the same routed design and slack. That run took 28.3 minutes and
+177.3 CPU minutes for every process. It was not held to two cores, so the
+budget's two-core figure for this commit is not measured; the run of commit
+07183bf (153.6 CPU minutes) and the flow's 564 s put it near 163 CPU
+minutes. Holding the flow to two threads on larger hosts was not tried.

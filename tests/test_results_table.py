@@ -61,3 +61,24 @@ def test_rst_table_is_ruled(tmp_path):
     text = results_table.rst(results_table.merged(results_table.read_table(path), ENTRIES), "run x")
     lines = text.splitlines()
     assert lines[0] == ".. run x" and lines[2].startswith("====") and lines[-1] == lines[2]
+
+
+def test_mixer_rows_name_the_logic_and_the_flow(tmp_path):
+    entries = [{"name": "ddc_bench", "figure": "ddc.failures", "about": "mixer words"},
+               {"name": "ddc_hold_fast", "figure": "ddc_flow.hold_slack_fast_ns", "about": "hold"},
+               {"name": "ddc_ripple", "figure": "ddc.ripple_db", "about": "ripple"}]
+    path = write(tmp_path, "| hold | at least 0 | 0.12 | ns | tt | 0.12 | 0.12 | met |\n"
+                           "| mixer words | at most 0 | 0 | | tt | 0 | 0 | met |\n"
+                           "| ripple | at most 0.1 | 0.0065 | dB | tt | 0.0065 | 0.0065 | met |\n")
+    rows = results_table.merged(results_table.read_table(path), entries)
+    assert rows[0][0] == "ddc_hold_fast" and rows[0][6].startswith("mixer routed")
+    assert rows[1][0] == "ddc_bench" and rows[1][6] == "mixer RTL in Icarus"
+    assert rows[2][0] == "ddc_ripple" and rows[2][6].startswith("mixer's committed taps")
+
+
+def test_bars_are_escaped_in_rst(tmp_path):
+    entries = [{"name": "ddc_output_range", "figure": "ddc.output_bound", "about": "largest |I_OUT|"}]
+    path = write(tmp_path, r"| largest \|I_OUT\| | at most 32767 | 21125 | | tt | 1 | 1 | met |" + "\n")
+    rows = results_table.merged(results_table.read_table(path), entries)
+    assert rows[0][1] == "largest |I_OUT|"
+    assert r"largest \|I_OUT\|" in results_table.rst(rows, "title")

@@ -28,9 +28,14 @@ SOURCES = {
     "latch":     "schematic",
     "offset":    "schematic",
     "model":     "model, block runs on transistors, extracted OTA",
+    "ddc":       "mixer RTL in Icarus",
+    "ddc_flow":  "mixer routed by the stock flow, OpenSTA",
 }
 MODEL_FIGURES = {figure: "model against transistors, extracted OTA"
                  for figure in ("tone.tone_delta_db", "tone.model_phase_delta_deg", "tone.model_bits_differ")}
+MODEL_FIGURES.update({figure: "mixer's committed taps, computed response"
+                      for figure in ("ddc.ripple_db", "ddc.fir_stop_db", "ddc.cic_rejection_db",
+                                     "ddc.output_bound")})
 
 
 class TableError(ValueError):
@@ -86,6 +91,8 @@ def merged(table, entries):
 
 
 def rst(rows, title):
+    # a bar would open a substitution in reStructuredText
+    rows = [[str(cell).replace("|", r"\|") for cell in row] for row in rows]
     header = ["Row", "Description", "Limit", "Worst", "Where", "Status", "Source"]
     widths = [max(len(str(row[i])) for row in rows + [header]) for i in range(len(header))]
     rule = " ".join("=" * width for width in widths)
