@@ -25,7 +25,6 @@ TRIM_VDD = 1.2
 PART_SHIFTS = {"low_part": -0.042, "high_part": +0.042}
 
 
-
 def block_parameters(folder, resonator, temp, vdd, tag):
     """Parameters at code 16 from the ring and the integrator and noise runs."""
     return measured.from_block_runs(folder / tag, resonator, os.environ["SIGNOFF_HEADER"],

@@ -94,14 +94,15 @@ def instants(length):
     half_ideal = (IDEAL_TAPS - 1) // 2
     count = length // ddc.DECIMATION
     numbers = np.arange(count)
+
+    # the mixer's centre lies half a sample off the grid, so the ideal word is taken half a sample later
     centres = ddc.newest_sample(numbers) - half_chain
+    ideal = np.floor(centres + 0.5).astype(int)
     inside = ((centres - half_chain >= 0) & (centres + half_chain <= length - 1)
-              & (np.round(centres) - half_ideal >= 0) & (np.round(centres) + half_ideal <= length - 1))
-    numbers = numbers[inside]
-    if len(numbers) < WORDS:
-        raise BasebandError(f"a run of {length} bits holds {len(numbers)} whole words, not {WORDS}")
-    numbers = numbers[-WORDS:]
-    return numbers, np.round(ddc.newest_sample(numbers) - half_chain).astype(int)
+              & (ideal - half_ideal >= 0) & (ideal + half_ideal <= length - 1))
+    if inside.sum() < WORDS:
+        raise BasebandError(f"a run of {length} bits holds {inside.sum()} whole words, not {WORDS}")
+    return numbers[inside][-WORDS:], ideal[inside][-WORDS:]
 
 
 def chain_words(bits, numbers):

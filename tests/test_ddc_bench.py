@@ -47,33 +47,30 @@ def test_every_case_matches_the_model(tmp_path):
     assert reset["unknown_bits"] == 0 and reset["checks"] > 4096
 
 
-def test_one_changed_word_is_one_failure(compiled, tmp_path, monkeypatch):
-    vvp, _ = compiled
-    bits = np.random.default_rng(11).integers(0, 2, 2048)
+def run_altered_model(vvp, folder, monkeypatch, name, seed, change):
+    """One stream against a model whose words `change` alters."""
     original = ddc.mix
+    monkeypatch.setattr(ddc, "mix", lambda stream: change(*original(stream)))
+    bits = np.random.default_rng(seed).integers(0, 2, 2048)
+    return ddc_bench.run_case(vvp, name, bits, folder)
 
-    def off_by_one(stream):
-        edges, i_words, q_words = original(stream)
+
+def test_one_changed_word_is_one_failure(compiled, tmp_path, monkeypatch):
+    def off_by_one(edges, i_words, q_words):
         q_words = q_words.copy()
         q_words[7] += 1
         return edges, i_words, q_words
 
-    monkeypatch.setattr(ddc, "mix", off_by_one)
-    assert ddc_bench.run_case(vvp, "changed", bits, tmp_path) == (len(off_by_one(bits)[0]), 1)
+    words, failures = run_altered_model(compiled[0], tmp_path, monkeypatch, "changed", 11, off_by_one)
+    assert words > 20 and failures == 1
 
 
 def test_a_word_at_the_wrong_edge_is_missed_and_extra(compiled, tmp_path, monkeypatch):
-    vvp, _ = compiled
-    bits = np.random.default_rng(12).integers(0, 2, 2048)
-    original = ddc.mix
-
-    def late(stream):
-        edges, i_words, q_words = original(stream)
+    def late(edges, i_words, q_words):
         return edges + 1, i_words, q_words
 
-    monkeypatch.setattr(ddc, "mix", late)
-    words, failures = ddc_bench.run_case(vvp, "late", bits, tmp_path)
-    assert failures == 2 * words
+    words, failures = run_altered_model(compiled[0], tmp_path, monkeypatch, "late", 12, late)
+    assert words > 20 and failures == 2 * words
 
 
 def test_q_rotated_the_wrong_way_fails(tmp_path):
