@@ -84,10 +84,11 @@ The trim bench was run once on nominal devices at ff_hot_low and ff_hot_high
 1.14 V and -0.175 % at 1.26 V, inside the +-0.2 % of the row with 0.018 % to
 spare. Worked by hand, the fall of the OTA gain from about 81 dB (ff_cold) to
 66 dB at 125 C moves g by the change of -4/A, about -0.16 %, which accounts for
-most of that error. Mismatch samples were not run at these crossings. At
-ss_hot the six samples of the CI run spread g by about 0.1 %, so a mismatch
-sample at ff and 125 C can fall outside the limit. The case is listed here and
-not judged in CI.
+most of that error. With mismatch samples at ff_hot_low (ff, 1.14 V, 125 C,
+bcs), g after trim fails the +-0.2 % limit, since each sample's own offset of
+g adds to that error (at ss_hot the six samples of the CI run spread g by
+about 0.1 %). No design change for it is built yet, and the case stands in
+signoff/pending (g_trimmed_ff_hot).
 
 2.5 Model at the hot ff crossings
 ---------------------------------

@@ -223,8 +223,12 @@ codes 16, 17, 18, 20 and 24 at tt, which set each bit alone on top of
 mid-code, and codes 0 and 31 at every corner. The rows trim_bit_weight and
 trim_span of the results table hold each bit's weight within 10 % of its 2^i
 steps of 0.3 % of g and the span from code 0 to 31 within 9.0 % to 9.6 %.
-After trim the error of g stays within 0.2 % at every corner and mismatch
-sample (row g_trimmed).
+After trim the error of g stays within 0.2 % at the four corners of section 3
+and every mismatch sample (row g_trimmed). With mismatch samples at ff, 125 C
+and 1.14 V with best-case passives (the crossing ff_hot_low of "masbpres
+corners, crossings, mismatch", section 2.4), g after trim fails the +-0.2 %
+limit; nominal devices there give -0.182 %. The case stands in
+signoff/pending (g_trimmed_ff_hot).
 
 .. image:: g_code.png
 

@@ -312,3 +312,15 @@ stands in signoff/pending (mixer_cosim).
 |     | the final tone runs came to about 350 CPU |          | bits at each corner, and gear runs only  |                                             |
 |     | minutes.                                  |          | where they differ.                       |                                             |
 +-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+
+8 Trim at the hot ff crossing
+=============================
+
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+
+| No. | Failing case                              | Severity | Fix taken                                | Covered by                                  |
++=====+===========================================+==========+==========================================+=============================================+
+| R39 | With mismatch samples at ff, 125 C and    | high     | None yet.                                | Not built yet (pending: g_trimmed_ff_hot).  |
+|     | 1.14 V, g after trim fails +-0.2 %, where |          |                                          |                                             |
+|     | nominal devices give -0.182 %; the OTA    |          |                                          |                                             |
+|     | gain there is 66 dB.                      |          |                                          |                                             |
++-----+-------------------------------------------+----------+------------------------------------------+---------------------------------------------+

@@ -119,7 +119,7 @@ accuracy, the noise estimate and the mixer's section.
 | ddc_output_range | largest \|I_OUT\| or \|Q_OUT\| that any bitstream can give through the committed taps, so the 16-bit words never wrap | at most 32767 | 21125 | tt | met | mixer's committed taps, computed response |
 | ddc_sndr_loss | in-band SNDR over -5 to +5 kHz of the mixer's integer model against an ideal floating-point chain on the same bits, worst of the 8 records of the sndr row after trim, model | at least -0.1, at most 0.1 | 0.022 dB | tt | met on the schematic | model, block runs on transistors, extracted OTA |
 
-Every row above was met at every corner. Both signoff/masbpres.toml and
+Every row above was met at the four corners of the sign-off run. Both signoff/masbpres.toml and
 signoff/ota.toml ended in SIGNOFF PASS, and the planted faults were caught:
 the DAC capacitors (sndr), the Miller capacitors (ota_phase_margin), the
 Q-rotation slip of the mixer (ddc_bench) and the open track ends of the OTA
@@ -148,7 +148,9 @@ the run-time budgets, the mixer's co-simulation with the transistor
 modulator, the worst part that the trim can
 leave over temperature, the dead zone below about -50 dBFS (the stop-band
 dither that breaks it costs 5 dB at -3 dBFS on the model), a production trim
-from one capture and a noise estimate with a term for every source.
+from one capture, a noise estimate with a term for every source, and g after
+trim with mismatch samples at ff, 125 C and 1.14 V, which fails the +-0.2 %
+limit of the g_trimmed row (nominal devices there give -0.182 %).
 
 ![Spectrum of the tone run](doc/tone_spectrum.png)
 
