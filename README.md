@@ -119,8 +119,8 @@ accuracy, the noise estimate and the mixer's section.
 | ddc_output_range | largest \|I_OUT\| or \|Q_OUT\| that any bitstream can give through the committed taps, so the 16-bit words never wrap | at most 32767 | 21125 | tt | met | mixer's committed taps, computed response |
 | ddc_sndr_loss | in-band SNDR over -5 to +5 kHz of the mixer's integer model against an ideal floating-point chain on the same bits, worst of the 8 records of the sndr row after trim, model | at least -0.1, at most 0.1 | 0.022 dB | tt | met on the schematic | model, block runs on transistors, extracted OTA |
 
-Every row above was met at the four corners of the sign-off run. Both signoff/masbpres.toml and
-signoff/ota.toml ended in SIGNOFF PASS, and the planted faults were caught:
+Every row above was met at each corner and crossing where the sign-off run
+judges it. Both signoff/masbpres.toml and signoff/ota.toml ended in SIGNOFF PASS, and the planted faults were caught:
 the DAC capacitors (sndr), the Miller capacitors (ota_phase_margin), the
 Q-rotation slip of the mixer (ddc_bench) and the open track ends of the OTA
 layout. signoff/ota.toml has zero DRC errors, an LVS match, 6,491.6 um2 of
